@@ -1,0 +1,26 @@
+rf bench: pad gain, hr3 and s11 at the searched code
+* gain rows read the pad frame v(rf_out)/v(rf_in); the code search reads the source frame
+.include ../spice/rx.sp
+.include include/rx_fixture.sp
+
+* off segments alone at band 0, every switch open
+vprobe probe_lg 0 dc 0 ac 1
+xoff probe_lg 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gate_bank
+
+.include include/code_search.sp
+.control
+ac lin 1 $target_hz $target_hz
+let gain_db = db(v(rf_out)/v(rf_in))
+let s11_db = db(2*v(rf_in) - 1)
+let offseg_shunt_us = 1e6*real(-i(vprobe))
+set gain_f0 = "$&gain_db"
+echo "gain_db = $&gain_db"
+echo "s11_db = $&s11_db"
+echo "offseg_shunt_us = $&offseg_shunt_us"
+
+let third_hz = 3*$target_hz
+ac lin 1 $&third_hz $&third_hz
+let hr3_db = $gain_f0 - db(v(rf_out)/v(rf_in))
+echo "hr3_db = $&hr3_db"
+.endc
+.end

@@ -1,9 +1,35 @@
 export PDK := ihp-sg13g2
 XSCHEM_CELLS := $(wildcard cells/*.sch cells/*.sym)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BAND ?= 1
+JOBS ?= $(shell nproc)
 
-.PHONY: all netlist
+.PHONY: all build netlist sim trim corners test unit signoff mc layout lvs pex model
 
-all: netlist
+all: build
+
+build: netlist logic
+
+sim: build
+	signoff sim signoff/phoqlna.toml trim --corner tt
+
+trim: build
+	signoff sim signoff/phoqlna.toml trim --corner tt --at band=$(BAND)
+
+corners: build
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+unit:
+	python3 -m pytest -q tests
+
+test: build unit signoff
+
+signoff:
+	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+mc layout lvs pex model:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
 
 # xschem exits 10 after a clean batch netlist, so the output is checked instead
 netlist: build/xschem/library.spice
@@ -18,3 +44,37 @@ build/xschem/library.spice: $(XSCHEM_CELLS) cells/xschemrc
 	grep -q '^\.subckt bias ' $@
 	grep -q '^\.subckt rf_pad ' $@
 	grep -q '^\.subckt segment_half ' $@
+	grep -q '^\.subckt detector ' $@
+	grep -q '^\.subckt strongarm ' $@
+
+# logic
+TESTER_INPUTS := VL_DATA(8,clk,0,0) VL_DATA(8,done,0,0) VL_DATA(8,trim_code,2,0)
+TESTER_OUTPUTS := VL_DATA(8,band,1,0) VL_DATA(8,trim_start,0,0) VL_DATA(8,fine,2,0) VL_DATA(8,stored,0,0)
+
+.PHONY: logic
+
+logic: build/logic/trim_search.vvp build/logic/trim_tester.so build/logic/trim_tester_bands.so \
+	build/decode/bank_decode.spice
+	tests/logic/run.sh
+
+build/logic/trim_search.vvp: rtl/trim_search.sv
+	mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
+
+# Icarus serves one d_cosim instance a run, so the tester goes through Verilator, whose
+# generator names the library after a .v file and may reorder ports, hence the checks
+build/logic/trim_tester.so build/logic/trim_tester_bands.so: build/logic/%.so: benches/trim_tester.sv
+	rm -rf build/logic/$*
+	mkdir -p build/logic/$*
+	ln -s ../../../benches/trim_tester.sv build/logic/$*/trim_tester.v
+	cd build/logic/$* && ngspice vlnggen -- -sv $(if $(findstring bands,$*),-GBAND=0 -GRUNS=4) \
+		trim_tester.v > vlnggen.log 2>&1
+	test "$$(grep VL_DATA build/logic/$*/trim_tester_obj_dir/inputs.h | tr '\n' ' ')" = "$(TESTER_INPUTS) "
+	test "$$(grep VL_DATA build/logic/$*/trim_tester_obj_dir/outputs.h | tr '\n' ' ')" = "$(TESTER_OUTPUTS) "
+	cp build/logic/$*/trim_tester.so $@
+
+build/decode/bank_decode.spice: rtl/bank_decode.sv scripts/synth_decode.tcl
+	mkdir -p build/decode
+	yosys -q -l build/decode/synth.log -c scripts/synth_decode.tcl
+	grep -q '^\.subckt bank_decode .* vdd vss$$' $@
+	! grep -qi '^\.subckt sg13g2_' $@

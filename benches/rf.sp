@@ -2,6 +2,8 @@ rf bench: pad gain, hr3 and s11 at the searched code
 * gain rows read the pad frame v(rf_out)/v(rf_in); the code search reads the source frame
 .include ../spice/rx.sp
 .include include/rx_fixture.sp
+.include include/rx_idle.sp
+vtone tone 0 0
 
 * off segments alone at band 0, every switch open
 vprobe probe_lg 0 dc 0 ac 1

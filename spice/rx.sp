@@ -24,4 +24,8 @@ xgate lg band_line1 band_line2 band_line3
 xbias iref vss bias
 xstage lg iref stage_out vdd vss cs_stage
 xfollower stage_out iref rf_out vdd vss follower
+
+* a larger tone pulls a held level lower, so hold_b on the plus input reads a as the higher level
+xdetector rf_out det_en track_a track_b hold_a hold_b vdd vss detector
+xcomparator hold_b hold_a cmp_clk cmp_out vdd vss strongarm
 .ends phoqlna_rx

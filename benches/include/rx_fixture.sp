@@ -7,8 +7,8 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 
-* 50 ohm source, emf of 1 in ac
-vsource emf 0 dc 0 ac 1
+* 50 ohm source, emf of 1 in ac in series with the bench's own tone at node tone
+vsource emf tone dc 0 ac 1
 rsource emf rf_in 50 temp=16.85
 
 * off-chip 30 nh coil, q of 30 at the band centre
@@ -29,10 +29,6 @@ vcode1 code1_drive 0 {code_bit1*vdd}
 rcode1 code1_drive fine_code1 100
 vcode2 code2_drive 0 {code_bit2*vdd}
 rcode2 code2_drive fine_code2 100
-rdet_en det_en 0 100
-rtrack_a track_a 0 100
-rtrack_b track_b 0 100
-rcmp_clk cmp_clk 0 100
 
 * corner readback for the code search
 bcorner_temp corner_temp 0 v=temper

@@ -1,0 +1,49 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {segment.sym} 0 0 0 0 {name=x1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=seg_top}
+C {lab_pin.sym} -30 0 0 0 {name=l2 lab=seg_sw}
+C {lab_pin.sym} 0 30 0 0 {name=l3 lab=vss}
+C {cs_stage.sym} 400 0 0 0 {name=x2}
+C {lab_pin.sym} 340 10 0 0 {name=lcs_stage0 lab=cs_stage_lg}
+C {lab_pin.sym} 340 30 0 0 {name=lcs_stage1 lab=cs_stage_bias}
+C {lab_pin.sym} 340 50 0 0 {name=lcs_stage2 lab=cs_stage_out}
+C {lab_pin.sym} 340 70 0 0 {name=lcs_stage3 lab=cs_stage_vdd}
+C {lab_pin.sym} 340 90 0 0 {name=lcs_stage4 lab=cs_stage_vss}
+C {follower.sym} 800 0 0 0 {name=x3}
+C {lab_pin.sym} 740 10 0 0 {name=lfollower0 lab=follower_in}
+C {lab_pin.sym} 740 30 0 0 {name=lfollower1 lab=follower_bias}
+C {lab_pin.sym} 740 50 0 0 {name=lfollower2 lab=follower_out}
+C {lab_pin.sym} 740 70 0 0 {name=lfollower3 lab=follower_vdd}
+C {lab_pin.sym} 740 90 0 0 {name=lfollower4 lab=follower_vss}
+C {bias.sym} 1200 0 0 0 {name=x4}
+C {lab_pin.sym} 1140 10 0 0 {name=lbias0 lab=bias_iref}
+C {lab_pin.sym} 1140 30 0 0 {name=lbias1 lab=bias_vss}
+C {rf_pad.sym} 1600 0 0 0 {name=x5}
+C {lab_pin.sym} 1540 10 0 0 {name=lrf_pad0 lab=rf_pad_pad}
+C {lab_pin.sym} 1540 30 0 0 {name=lrf_pad1 lab=rf_pad_vdd}
+C {lab_pin.sym} 1540 50 0 0 {name=lrf_pad2 lab=rf_pad_vss}
+C {segment_half.sym} 0 400 0 0 {name=x6}
+C {lab_pin.sym} 0 370 0 0 {name=l61 lab=half_top}
+C {lab_pin.sym} -30 400 0 0 {name=l62 lab=half_sw}
+C {lab_pin.sym} 0 430 0 0 {name=l63 lab=vss}
+C {detector.sym} 400 800 0 0 {name=xdetector}
+C {lab_pin.sym} 320 770 0 0 {name=ldetector0 lab=detector_rf_out}
+C {lab_pin.sym} 320 790 0 0 {name=ldetector1 lab=detector_det_en}
+C {lab_pin.sym} 320 810 0 0 {name=ldetector2 lab=detector_track_a}
+C {lab_pin.sym} 320 830 0 0 {name=ldetector3 lab=detector_track_b}
+C {lab_pin.sym} 480 770 0 0 {name=ldetector4 lab=detector_hold_a}
+C {lab_pin.sym} 480 790 0 0 {name=ldetector5 lab=detector_hold_b}
+C {lab_pin.sym} 400 730 0 0 {name=ldetector6 lab=detector_vdd}
+C {lab_pin.sym} 400 870 0 0 {name=ldetector7 lab=detector_vss}
+C {strongarm.sym} 800 800 0 0 {name=xstrongarm}
+C {lab_pin.sym} 720 780 0 0 {name=lstrongarm0 lab=detector_hold_b}
+C {lab_pin.sym} 720 800 0 0 {name=lstrongarm1 lab=detector_hold_a}
+C {lab_pin.sym} 720 820 0 0 {name=lstrongarm2 lab=strongarm_clk}
+C {lab_pin.sym} 880 780 0 0 {name=lstrongarm3 lab=strongarm_out}
+C {lab_pin.sym} 800 740 0 0 {name=lstrongarm4 lab=detector_vdd}
+C {lab_pin.sym} 800 860 0 0 {name=lstrongarm5 lab=detector_vss}

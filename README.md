@@ -1,0 +1,65 @@
+# phoqlna
+
+phoqlna is a hard-macro low-noise amplifier for a sub-GHz software-defined receiver on IHP SG13G2. It covers four bands (640, 710, 830 and 1070 MHz) with one off-chip 30 nH coil and rejects the third LO harmonic ahead of a hard-switching mixer. The input is a high-Q series resonance. A cap_cmim bank taps the 50 ohm source down to about 10 ohm in series, so the loop Q and the gate voltage gain are high and the response at 3 f0 falls far down the resonance. Two band bits and three fine bits switch the bank through sg13_lv NMOS switches. A cascode common-source stage with an rppd load and a source follower drive the mixer input (0.5 pF). An on-chip trim centres the resonance: a square-law envelope detector with two ping-pong sample capacitors, a StrongARM comparator and a SystemVerilog search over the eight fine codes.
+
+## Block diagram
+
+```
+ 50 ohm --- rf_in pad ---+--- 30 nH coil (off chip) ---+--- lg pad
+ source                  |                              |
+                     cp bank                       gate bank ---- dc block ---- common source + cascode --- follower --- rf_out
+                  (band lines)               (band lines, 7 fine elements)       |  rppd load             |          (mixer, 0.5 pF)
+                                                     ^                         rppd gate feed            detector --- comparator
+                                band[1:0] ---- bank_decode (kit cells)         from the bias mirror      (a and b)       |
+                                fine_code[2:0] --+                                                                      v
+                                                 +------------------------------ trim_search (SystemVerilog) <-- cmp_out
+                                fine[2:0], clk, rst_n, trim_start ----------------^    trim_code[2:0], done
+```
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| rf_in | analog | RF pad, source side of the loop (cp bank) |
+| lg | analog | coil pad, gate side of the loop (gate bank, dc block) |
+| rf_out | analog | follower output to the mixer input |
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | analog in | 100 uA reference current |
+| band0, band1 | in | band select, 0 = 1070 MHz to 3 = 640 MHz |
+| fine0 to fine2 | in | stored fine code, 4 before a part is trimmed |
+| clk, rst_n, trim_start | in | 50 MHz trim clock, asynchronous reset, search start on a rising edge |
+| trim_code0 to trim_code2, done | out | best code, held with done until the next start |
+
+## Results
+
+RESULTS_TABLE
+
+The figures come from schematic transistors. No block is drawn or extracted yet, so the rows that the specification judges on extracted transistors are still open (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
+
+## Use
+
+Two commands cover normal work:
+
+| command | what it does |
+|---|---|
+| `make sim` | the whole macro trims itself at 830 MHz and then amplifies, at the typical corner |
+| `make test` | builds everything from source, runs the unit and logic tests, then `signoff run` on each configuration in signoff/ |
+
+`make trim BAND=n` runs the trim bench at another band, and `make corners` runs the sign-off at every corner. The targets `mc`, `layout`, `lvs`, `pex` and `model` stop with a message until their parts exist.
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints. The project also uses ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator, Yosys, and Python 3 with numpy, scikit-rf and pytest (installed by .ci/run). The kit is ihp-sg13g2 under $PDK_ROOT.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | xschem leaf cells and their symbols; library.sch places each once so that one netlist holds them all |
+| spice | hand-written SPICE above the leaves: banks, receive chain, macro, trim logic bridge |
+| rtl | trim search and bank decoder in SystemVerilog |
+| benches | ngspice benches, one for each figure, and the trim bench's driver |
+| tools | the Rollett K and delta tool |
+| tests | unit tests of the tool, Icarus tests of the logic, planted faults |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design review, design failures and the datasheet notes |

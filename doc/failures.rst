@@ -28,3 +28,9 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - Two d_cosim instances on Icarus in one run came up with no ports, and a second one on Verilator crashed ngspice
      - The Icarus bridge serves one instance a run, and two Verilator instances with the default ``irreversible`` setting crash ngspice 45.
      - The search logic runs on Icarus and the production tester on Verilator with ``irreversible=2``.
+   * - The detector step on the whole chain was 3 to 4 mV for 3%, a quarter of the block bench's, and the trim picked code 0 (``resolve`` and ``trim`` at tt)
+     - Gear integration damps the high-Q input loop in a transient, so the gate swing was half of what .ac gives.
+     - Trapezoidal integration in the simulator options. The detector step on the chain is now 11 mV.
+   * - With trapezoidal steps of a tenth of a period, the trim picked code 1 where the .ac search picks code 3 (``trim`` at tt)
+     - Trapezoidal integration pulls a resonance low by about (omega h) squared over 12, 3% at a tenth of a period, so every code peaked two codes early in the transient.
+     - The trim transient steps at a thirtieth of a period (0.4%). It now stores code 3, the .ac search's own code, with a centre error of 0.80%.

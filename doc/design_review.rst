@@ -74,12 +74,12 @@ A second review of the plan found three more cases by reading. Each was checked 
      - The benches chose a code at each corner, so ``ss_cold`` and ``ss_hot`` of one part could use different codes and hide the drift of a stored code with temperature and supply.
      - serious
      - Every bench that reads an after-trim figure finds the code at 27 C and 1.2 V of its process corner, then measures at the corner's own temperature and supply with that code held.
-     - The shared code search of the AC benches and the trim bench. The model does not exist yet, so its part is listed as pending.
+     - The shared code search of the AC benches, and the trim bench, which trims at 27 C and 1.2 V and reads the centre at the corner. The model does not exist yet, so its part is listed as pending.
    * - S2
      - A square-law detector that resolves 3% at the lowest rf_out level can run out of headroom at the highest one, so codes near the peak read equal.
      - serious
      - The detector is budgeted for the lowest and highest levels over bands and corners.
-     - ``resolve`` at tt only so far. The level range over corners is listed as pending.
+     - ``resolve`` runs the chain at the trim tone at every corner, with 8 samples. It holds at tt, ss_cold and ff_cold and fails at ff_hot and ss_hot, and the runs at each corner's lowest and highest levels are not built, so the case is still open and listed as pending.
    * - S3
      - Nothing said when ``done`` falls, so a tester that waits for ``done`` high after a second start could read the previous band's code.
      - serious

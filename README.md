@@ -32,7 +32,31 @@ phoqlna is a hard-macro low-noise amplifier for a sub-GHz software-defined recei
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from `signoff run signoff/phoqlna.toml -j 8` on 2026-12-23, on schematic transistors with estimated wire loads, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). The band is the worst one for each figure. AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner.
+
+| row | limit | tt | worst over the corners | status |
+|---|---|---|---|---|
+| gain from the pad | at least 10 dB | 18.9 to 22.8 dB | 18.0 dB (ff_hot, band 3) | met |
+| hr3 | at least 25 dB | 35.5 to 39.6 dB | 35.5 dB (tt, band 3) | met |
+| s11 | at most -8 dB | -11.0 to -12.1 dB | -7.98 dB (ff_cold, band 3) | pending |
+| nf | at most 5.0 dB | 2.74 to 3.10 dB | 4.38 dB (ss_hot, band 3) | met |
+| nf at tt (stretch) | at most 3.5 dB | 3.10 dB | | met |
+| Rollett K | above 1 | at least 51 | 45 (ff_cold, band 0) | met |
+| abs(delta) | below 1 | at most 0.66 | 0.69 (ss_hot, band 0) | met |
+| receive power | at most 12 mW at tt | 8.8 mW (band 3, code 7) | | met |
+| saturation headroom | at least 0 mV | 222 mV | 121 mV (ff_hot) | met |
+| fine span | at least 14% | 12.5 to 13.0% | 11.8% (ff_cold, band 0) | pending |
+| fine step | at most 2% | 1.86 to 1.90% | 1.94% (ss_hot, band 0) | met |
+| trim tone backoff | at least 6 dB | 4.9 to 9.2 dB | 2.6 dB (ss_cold, band 0) | pending |
+| resolve, 8 samples | 0 wrong decisions | 0 (step 12.3 to 14.5 mV) | 2 (ff_hot) | pending |
+| centre after trim, 830 MHz | at most 3% | 0.80% (code 3) | 1.32% (ss_hot) | met |
+| centre at the reset code (stretch) | none | 1.04% | 4.32% | printed |
+| receive gain after trim | at least 10 dB at tt | 20.1 dB | | met |
+| IIP3 at 830 MHz (stretch) | at least -12 dBm | -21.7 dBm | | missed |
+| logic reset test | 0 unknown outputs | 0 | | met |
+| model rows, logic bench, flow rows | | not built | | pending |
+
+At tt the on-chip trim stores code 3, the same code that the AC search of the rf bench picks at 830 MHz.
 
 The figures come from schematic transistors. No block is drawn or extracted yet, so the rows that the specification judges on extracted transistors are still open (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
 

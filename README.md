@@ -56,7 +56,7 @@ All figures below come from `signoff run signoff/phoqlna.toml -j 8` on 2026-12-2
 | logic reset test | 0 unknown outputs | 0 | | met |
 | model rows, logic bench, flow rows | | not built | | pending |
 
-At tt the on-chip trim stores code 3, the same code that the AC search of the rf bench picks at 830 MHz.
+At tt the on-chip trim stores code 3, the same code that the AC search of the rf bench picks at 830 MHz. The last line of `signoff run` in CI (`.ci/run` on a clean clone, 2026-12-24, 1254 s on 8 cores) is SIGNOFF OPEN: every failing row stands on the pending list, and the macro is not signed off.
 
 The figures come from schematic transistors. No block is drawn or extracted yet, so the rows that the specification judges on extracted transistors are still open (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
 

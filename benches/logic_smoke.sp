@@ -27,8 +27,8 @@ rfine0 fine0_src fine0 50
 
 * comparator stand-in: code 5 is the highest level, so a search ends at 5
 vcmp cmp_src 0 pwl(0 0
-+ 850n 0 850.2n {vdd} 1050n {vdd} 1050.2n 0 1250n 0 1250.2n {vdd}
-+ 1450n {vdd} 1450.2n 0 1650n 0 1650.2n {vdd})
++ 650n 0 650.2n {vdd} 850n {vdd} 850.2n 0 1050n 0 1050.2n {vdd}
++ 1250n {vdd} 1250.2n 0 1450n 0 1450.2n {vdd})
 rcmp cmp_src cmp_out 50
 
 xlogic vdd 0 clk rst_n trim_start fine0 fine1 fine2 cmp_out

@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import subprocess
@@ -7,10 +6,11 @@ from pathlib import Path
 
 RESET_CODE = 4
 PERIOD = 1 / 830e6
+FOLDER = Path(os.environ["SIGNOFF_DIR"])
 
 
 def simulate(name, lines):
-    deck = Path(os.environ["SIGNOFF_DIR"]) / f"{name}.sp"
+    deck = FOLDER / f"{name}.sp"
     deck.write_text("\n".join([f"trim bench, {name}", *lines, ".end", ""]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     log = deck.with_suffix(".log")
@@ -28,14 +28,15 @@ def value(text, name):
 
 
 root = Path.cwd()
-folder = Path(os.environ["SIGNOFF_DIR"])
 
 # ngspice lowers the case of a sim_args path, so the model is linked into the run folder
-search_model = folder / "trim_search.vvp"
+search_model = FOLDER / "trim_search.vvp"
 search_model.unlink(missing_ok=True)
 search_model.symlink_to(root / "build/logic/trim_search.vvp")
-logic = (root / "spice/trim_logic.sp").read_text().replace("$ROOT/build/logic/trim_search.vvp", "./trim_search.vvp")
-(folder / "trim_logic.sp").write_text(logic)
+logic = (root / "spice/trim_logic.sp").read_text()
+if "$ROOT/build/logic/trim_search.vvp" not in logic:
+    sys.exit("trim bench: spice/trim_logic.sp no longer names $ROOT/build/logic/trim_search.vvp")
+(FOLDER / "trim_logic.sp").write_text(logic.replace("$ROOT/build/logic/trim_search.vvp", "./trim_search.vvp"))
 macro = [line for line in (root / "spice/phoqlna.sp").read_text().split("\n") if not line.startswith(".include")]
 
 header = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']

@@ -32,18 +32,18 @@ mc layout lvs pex model:
 	@exit 1
 
 # xschem exits 10 after a clean batch netlist, so the output is checked instead
-netlist: build/xschem/library.spice
+netlist: build/xschem/library.spice cells/core.spice
+
+cells/core.spice: cells/gen/core.py cells/gen/core_table.py
+	cd cells/gen && python3 core.py
 
 build/xschem/library.spice: $(XSCHEM_CELLS) cells/xschemrc
 	mkdir -p build/xschem $(HOME)/.xschem
 	-xschem -n -s -q -x --rcfile cells/xschemrc -o build/xschem cells/library.sch
 	! grep -q 'IS MISSING' $@
-	grep -q '^\.subckt segment ' $@
-	grep -q '^\.subckt cs_stage ' $@
 	grep -q '^\.subckt follower ' $@
 	grep -q '^\.subckt bias ' $@
 	grep -q '^\.subckt rf_pad ' $@
-	grep -q '^\.subckt segment_half ' $@
 	grep -q '^\.subckt detector ' $@
 	grep -q '^\.subckt strongarm ' $@
 

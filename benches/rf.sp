@@ -5,9 +5,9 @@ rf bench: pad gain, hr3 and s11 at the searched code
 .include include/rx_idle.sp
 vtone tone 0 0
 
-* off segments alone at band 0, every switch open
+* a second core with rf_in grounded, every switch open and the stage unbiased
 vprobe probe_lg 0 dc 0 ac 1
-xoff probe_lg 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gate_bank
+xoff 0 probe_lg vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 core
 
 .include include/code_search.sp
 .control

@@ -7,7 +7,7 @@ phoqlna stability
 .param band_bit0={band - 2*floor(band/2)} band_bit1={floor(band/2)}
 .param code_bit0={code - 2*floor(code/2)} code_bit1={floor(code/2) - 2*floor(code/4)} code_bit2={floor(code/4)}
 
-xrx rf_in lg rf_out vdd 0 iref band0 band1 fine_code0 fine_code1 fine_code2 det_en track_a track_b cmp_clk cmp_out phoqlna_rx
+xrx rf_in lg rf_out vdd 0 0 iref band0 band1 fine_code0 fine_code1 fine_code2 det_en track_a track_b cmp_clk cmp_out phoqlna_rx
 
 * supply and reference
 vsupply vdd 0 {vdd}

@@ -4,16 +4,6 @@ K {}
 V {}
 S {}
 E {}
-C {segment.sym} 0 0 0 0 {name=x1}
-C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=seg_top}
-C {lab_pin.sym} -30 0 0 0 {name=l2 lab=seg_sw}
-C {lab_pin.sym} 0 30 0 0 {name=l3 lab=vss}
-C {cs_stage.sym} 400 0 0 0 {name=x2}
-C {lab_pin.sym} 340 10 0 0 {name=lcs_stage0 lab=cs_stage_lg}
-C {lab_pin.sym} 340 30 0 0 {name=lcs_stage1 lab=cs_stage_bias}
-C {lab_pin.sym} 340 50 0 0 {name=lcs_stage2 lab=cs_stage_out}
-C {lab_pin.sym} 340 70 0 0 {name=lcs_stage3 lab=cs_stage_vdd}
-C {lab_pin.sym} 340 90 0 0 {name=lcs_stage4 lab=cs_stage_vss}
 C {follower.sym} 800 0 0 0 {name=x3}
 C {lab_pin.sym} 740 10 0 0 {name=lfollower0 lab=follower_in}
 C {lab_pin.sym} 740 30 0 0 {name=lfollower1 lab=follower_bias}
@@ -27,10 +17,6 @@ C {rf_pad.sym} 1600 0 0 0 {name=x5}
 C {lab_pin.sym} 1540 10 0 0 {name=lrf_pad0 lab=rf_pad_pad}
 C {lab_pin.sym} 1540 30 0 0 {name=lrf_pad1 lab=rf_pad_vdd}
 C {lab_pin.sym} 1540 50 0 0 {name=lrf_pad2 lab=rf_pad_vss}
-C {segment_half.sym} 0 400 0 0 {name=x6}
-C {lab_pin.sym} 0 370 0 0 {name=l61 lab=half_top}
-C {lab_pin.sym} -30 400 0 0 {name=l62 lab=half_sw}
-C {lab_pin.sym} 0 430 0 0 {name=l63 lab=vss}
 C {detector.sym} 400 800 0 0 {name=xdetector}
 C {lab_pin.sym} 320 770 0 0 {name=ldetector0 lab=detector_rf_out}
 C {lab_pin.sym} 320 790 0 0 {name=ldetector1 lab=detector_det_en}

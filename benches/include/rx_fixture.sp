@@ -36,5 +36,5 @@ rcorner_temp corner_temp 0 1meg
 vband_f0 band_f0 0 {f0}
 rband_f0 band_f0 0 1meg
 
-xrx rf_in lg rf_out vdd 0 iref band0 band1 fine_code0 fine_code1 fine_code2
+xrx rf_in lg rf_out vdd 0 0 iref band0 band1 fine_code0 fine_code1 fine_code2
 + det_en track_a track_b cmp_clk cmp_out phoqlna_rx

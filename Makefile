@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BAND ?= 1
 JOBS ?= $(shell nproc)
 
-.PHONY: all build netlist sim trim corners test unit signoff mc layout lvs pex model
+.PHONY: all build netlist sim trim corners test unit signoff model
 
 all: build
 
@@ -27,7 +27,7 @@ test: build unit signoff
 signoff:
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
 
-mc layout lvs pex model:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -46,6 +46,9 @@ build/xschem/library.spice: $(XSCHEM_CELLS) cells/xschemrc
 	grep -q '^\.subckt rf_pad ' $@
 	grep -q '^\.subckt detector ' $@
 	grep -q '^\.subckt strongarm ' $@
+
+include layout/layout.mk
+include benches/sweeps.mk
 
 # logic
 TESTER_INPUTS := VL_DATA(8,clk,0,0) VL_DATA(8,done,0,0) VL_DATA(8,trim_code,2,0)

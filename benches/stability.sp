@@ -2,7 +2,7 @@ phoqlna stability
 .include $ROOT/spice/rx.sp
 
 .param band=1 code=0
-.param lcoil=30n pi=3.14159265
+.param pi=3.14159265
 .param f0={band == 0 ? 1070e6 : band == 1 ? 830e6 : band == 2 ? 710e6 : 640e6}
 .param band_bit0={band - 2*floor(band/2)} band_bit1={floor(band/2)}
 .param code_bit0={code - 2*floor(code/2)} code_bit1={floor(code/2) - 2*floor(code/4)} code_bit2={floor(code/4)}
@@ -29,9 +29,7 @@ rtrack_a track_a 0 100
 rtrack_b track_b 0 100
 rcmp_clk cmp_clk 0 100
 
-* off-chip coil with Q = 30 at the band centre
-lcoil rf_in coil {lcoil}
-rcoil coil lg {2*pi*f0*lcoil/30}
+.include $ROOT/benches/include/board_coil.sp
 
 * mixer input
 cmixer rf_out 0 0.5p

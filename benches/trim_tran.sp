@@ -7,11 +7,10 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 
-* tone through 50 ohm and the 30 nh coil
+* tone through 50 ohm and the board coil
 vsource emf 0 dc 0 sin(0 {tone_amplitude} {f0})
 rsource emf rf_in 50
-lcoil rf_in coil_mid 30n
-rcoil coil_mid lg {2*3.14159265*f0*30n/30}
+.include include/board_coil.sp
 cmixer rf_out 0 0.5p
 
 * 50 mhz clock and reset release through 50 ohm

@@ -11,9 +11,7 @@ iref vdd iref 100u
 vsource emf tone dc 0 ac 1
 rsource emf rf_in 50 temp=16.85
 
-* off-chip 30 nh coil, q of 30 at the band centre
-lcoil rf_in coil_mid 30n
-rcoil coil_mid lg {2*3.14159265*f0*30n/30}
+.include board_coil.sp
 
 * passive mixer input
 cmixer rf_out 0 0.5p

@@ -1,0 +1,1 @@
+# mismatch and crossing sweeps, outside CI

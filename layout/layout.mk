@@ -1,0 +1,1 @@
+# core layout, match and extraction

@@ -43,6 +43,7 @@ build/xschem/library.spice: $(XSCHEM_CELLS) cells/xschemrc
 	! grep -q 'IS MISSING' $@
 	grep -q '^\.subckt follower ' $@
 	grep -q '^\.subckt bias ' $@
+	grep -q '^\.subckt decap ' $@
 	grep -q '^\.subckt rf_pad ' $@
 	grep -q '^\.subckt detector ' $@
 	grep -q '^\.subckt strongarm ' $@

@@ -7,11 +7,15 @@ phoqlna stability
 .param band_bit0={band - 2*floor(band/2)} band_bit1={floor(band/2)}
 .param code_bit0={code - 2*floor(code/2)} code_bit1={floor(code/2) - 2*floor(code/4)} code_bit2={floor(code/4)}
 
-xrx rf_in lg rf_out vdd 0 0 iref band0 band1 fine_code0 fine_code1 fine_code2 det_en track_a track_b cmp_clk cmp_out phoqlna_rx
+xrx rf_in lg rf_out vdd vss vss_rf iref band0 band1 fine_code0 fine_code1 fine_code2 det_en track_a track_b cmp_clk cmp_out phoqlna_rx
 
-* supply and reference
-vsupply vdd 0 {vdd}
-iref vdd iref 100u
+* package: bond wires of 0.5 nh on vdd and vss, and the short vss_rf return of the datasheet
+.param lbond=0.5n lbond_rf=0.1n
+vsupply vdd_board 0 {vdd}
+lvdd vdd_board vdd {lbond}
+lvss vss 0 {lbond}
+lvss_rf vss_rf 0 {lbond_rf}
+iref vdd_board iref 100u
 
 * static logic inputs through 100 ohm
 vband0 band0_drive 0 {vdd*band_bit0}
@@ -32,7 +36,7 @@ rcmp_clk cmp_clk 0 100
 .include $ROOT/benches/include/board_coil.sp
 
 * mixer input
-cmixer rf_out 0 0.5p
+cmixer rf_out vss 0.5p
 
 * ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -13,6 +13,9 @@ C {lab_pin.sym} 740 90 0 0 {name=lfollower4 lab=follower_vss}
 C {bias.sym} 1200 0 0 0 {name=x4}
 C {lab_pin.sym} 1140 10 0 0 {name=lbias0 lab=bias_iref}
 C {lab_pin.sym} 1140 30 0 0 {name=lbias1 lab=bias_vss}
+C {decap.sym} 1200 300 0 0 {name=x7}
+C {lab_pin.sym} 1140 310 0 0 {name=ldecap0 lab=decap_vdd}
+C {lab_pin.sym} 1140 330 0 0 {name=ldecap1 lab=decap_vss}
 C {rf_pad.sym} 1600 0 0 0 {name=x5}
 C {lab_pin.sym} 1540 10 0 0 {name=lrf_pad0 lab=rf_pad_pad}
 C {lab_pin.sym} 1540 30 0 0 {name=lrf_pad1 lab=rf_pad_vdd}

@@ -21,6 +21,7 @@ xcore rf_in lg stage_out iref band_line1 band_line2 band_line3
 + vdd vss vss_rf core
 
 xbias iref vss bias
+xdecap vdd vss decap
 xfollower stage_out iref rf_out vdd vss follower
 
 * a larger tone pulls a held level lower, so hold_b on the plus input reads a as the higher level

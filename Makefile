@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 
 all: build
 
-build: netlist logic
+build: netlist logic layout
 
 sim: build
 	signoff sim signoff/phoqlna.toml trim --corner tt

@@ -6,158 +6,105 @@
 XCcp_fixed0 rf_in vss_rf cap_cmim w=63.9u l=63.9u m=1
 XCcp_line1 rf_in cp_d1 cap_cmim w=40.8u l=40.8u m=1
 XMcp_line1 cp_d1 band_line1 vss_rf vss_rf sg13_lv_nmos w=250u l=0.13u ng=50 m=1
-XWcp_d1 cp_d1 vss_rf cparasitic C=155.2f
 XCcp_line2 rf_in cp_d2 cap_cmim w=40.8u l=40.8u m=1
 XMcp_line2 cp_d2 band_line2 vss_rf vss_rf sg13_lv_nmos w=250u l=0.13u ng=50 m=1
-XWcp_d2 cp_d2 vss_rf cparasitic C=155.2f
 XCcp_line3 rf_in cp_d3 cap_cmim w=35.2u l=35.2u m=1
 XMcp_line3 cp_d3 band_line3 vss_rf vss_rf sg13_lv_nmos w=187u l=0.13u ng=37 m=1
-XWcp_d3 cp_d3 vss_rf cparasitic C=116.9f
 * gate bank, band lines
 XCgate_fixed0 lg vss_rf cap_cmim w=3.7u l=3.7u m=1
 XCgate_line1 lg gate_d1 cap_cmim w=22.0u l=22.0u m=1
 XMgate_line1 gate_d1 band_line1 vss_rf vss_rf sg13_lv_nmos w=88u l=0.13u ng=22 m=1
-XWgate_d1 gate_d1 vss_rf cparasitic C=48.8f
 XCgate_line2 lg gate_d2 cap_cmim w=21.3u l=21.3u m=1
 XMgate_line2 gate_d2 band_line2 vss_rf vss_rf sg13_lv_nmos w=82u l=0.13u ng=20 m=1
-XWgate_d2 gate_d2 vss_rf cparasitic C=46.0f
 XCgate_line3 lg gate_d3 cap_cmim w=20.0u l=20.0u m=1
 XMgate_line3 gate_d3 band_line3 vss_rf vss_rf sg13_lv_nmos w=72u l=0.13u ng=18 m=1
-XWgate_d3 gate_d3 vss_rf cparasitic C=41.2f
 * gate bank, fine elements of unit arrays, a half unit is two units in series
 XCf_base_1 lg fd_base_1 cap_cmim w=2.3u l=2.3u m=5
 XMf_base_1 fd_base_1 fine_base1 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_base_1 fd_base_1 vss_rf cparasitic C=5.5f
 XCf_band1_1 lg fd_band1_1 cap_cmim w=2.3u l=2.3u m=4
 XMf_band1_1 fd_band1_1 fine_band1_1 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band1_1 fd_band1_1 vss_rf cparasitic C=5.0f
 XCf_band2_1 lg fd_band2_1 cap_cmim w=2.3u l=2.3u m=4
 XMf_band2_1 fd_band2_1 fine_band2_1 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band2_1 fd_band2_1 vss_rf cparasitic C=5.0f
 XCf_band3_1 lg fd_band3_1 cap_cmim w=2.3u l=2.3u m=3
 XCfh_band3_1a lg fm_band3_1 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band3_1b fm_band3_1 fd_band3_1 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band3_1 fm_band3_1 vss_rf cparasitic C=0.5f
 XMf_band3_1 fd_band3_1 fine_band3_1 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band3_1 fd_band3_1 vss_rf cparasitic C=5.0f
 XCf_base_2 lg fd_base_2 cap_cmim w=2.3u l=2.3u m=5
 XMf_base_2 fd_base_2 fine_base2 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_base_2 fd_base_2 vss_rf cparasitic C=5.5f
 XCf_band1_2 lg fd_band1_2 cap_cmim w=2.3u l=2.3u m=4
 XMf_band1_2 fd_band1_2 fine_band1_2 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band1_2 fd_band1_2 vss_rf cparasitic C=5.0f
 XCf_band2_2 lg fd_band2_2 cap_cmim w=2.3u l=2.3u m=4
 XMf_band2_2 fd_band2_2 fine_band2_2 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band2_2 fd_band2_2 vss_rf cparasitic C=5.0f
 XCf_band3_2 lg fd_band3_2 cap_cmim w=2.3u l=2.3u m=3
 XCfh_band3_2a lg fm_band3_2 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band3_2b fm_band3_2 fd_band3_2 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band3_2 fm_band3_2 vss_rf cparasitic C=0.5f
 XMf_band3_2 fd_band3_2 fine_band3_2 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band3_2 fd_band3_2 vss_rf cparasitic C=5.0f
 XCf_base_3 lg fd_base_3 cap_cmim w=2.3u l=2.3u m=5
 XCfh_base_3a lg fm_base_3 cap_cmim w=2.3u l=2.3u m=1
 XCfh_base_3b fm_base_3 fd_base_3 cap_cmim w=2.3u l=2.3u m=1
-XWfm_base_3 fm_base_3 vss_rf cparasitic C=0.5f
 XMf_base_3 fd_base_3 fine_base3 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_base_3 fd_base_3 vss_rf cparasitic C=6.0f
 XCf_band1_3 lg fd_band1_3 cap_cmim w=2.3u l=2.3u m=4
 XCfh_band1_3a lg fm_band1_3 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band1_3b fm_band1_3 fd_band1_3 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band1_3 fm_band1_3 vss_rf cparasitic C=0.5f
 XMf_band1_3 fd_band1_3 fine_band1_3 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band1_3 fd_band1_3 vss_rf cparasitic C=5.5f
 XCf_band2_3 lg fd_band2_3 cap_cmim w=2.3u l=2.3u m=4
 XMf_band2_3 fd_band2_3 fine_band2_3 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band2_3 fd_band2_3 vss_rf cparasitic C=5.0f
 XCf_band3_3 lg fd_band3_3 cap_cmim w=2.3u l=2.3u m=4
 XMf_band3_3 fd_band3_3 fine_band3_3 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band3_3 fd_band3_3 vss_rf cparasitic C=5.0f
 XCf_base_4 lg fd_base_4 cap_cmim w=2.3u l=2.3u m=6
 XMf_base_4 fd_base_4 fine_base4 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_base_4 fd_base_4 vss_rf cparasitic C=6.0f
 XCf_band1_4 lg fd_band1_4 cap_cmim w=2.3u l=2.3u m=4
 XCfh_band1_4a lg fm_band1_4 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band1_4b fm_band1_4 fd_band1_4 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band1_4 fm_band1_4 vss_rf cparasitic C=0.5f
 XMf_band1_4 fd_band1_4 fine_band1_4 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band1_4 fd_band1_4 vss_rf cparasitic C=5.5f
 XCf_band2_4 lg fd_band2_4 cap_cmim w=2.3u l=2.3u m=4
 XCfh_band2_4a lg fm_band2_4 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band2_4b fm_band2_4 fd_band2_4 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band2_4 fm_band2_4 vss_rf cparasitic C=0.5f
 XMf_band2_4 fd_band2_4 fine_band2_4 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band2_4 fd_band2_4 vss_rf cparasitic C=5.5f
 XCf_band3_4 lg fd_band3_4 cap_cmim w=2.3u l=2.3u m=4
 XCfh_band3_4a lg fm_band3_4 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band3_4b fm_band3_4 fd_band3_4 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band3_4 fm_band3_4 vss_rf cparasitic C=0.5f
 XMf_band3_4 fd_band3_4 fine_band3_4 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band3_4 fd_band3_4 vss_rf cparasitic C=5.5f
 XCf_base_5 lg fd_base_5 cap_cmim w=2.3u l=2.3u m=6
 XMf_base_5 fd_base_5 fine_base5 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_base_5 fd_base_5 vss_rf cparasitic C=6.0f
 XCf_band1_5 lg fd_band1_5 cap_cmim w=2.3u l=2.3u m=5
 XMf_band1_5 fd_band1_5 fine_band1_5 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_band1_5 fd_band1_5 vss_rf cparasitic C=5.5f
 XCf_band2_5 lg fd_band2_5 cap_cmim w=2.3u l=2.3u m=5
 XMf_band2_5 fd_band2_5 fine_band2_5 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_band2_5 fd_band2_5 vss_rf cparasitic C=5.5f
 XCf_band3_5 lg fd_band3_5 cap_cmim w=2.3u l=2.3u m=4
 XCfh_band3_5a lg fm_band3_5 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band3_5b fm_band3_5 fd_band3_5 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band3_5 fm_band3_5 vss_rf cparasitic C=0.5f
 XMf_band3_5 fd_band3_5 fine_band3_5 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band3_5 fd_band3_5 vss_rf cparasitic C=5.5f
 XCf_base_6 lg fd_base_6 cap_cmim w=2.3u l=2.3u m=6
 XCfh_base_6a lg fm_base_6 cap_cmim w=2.3u l=2.3u m=1
 XCfh_base_6b fm_base_6 fd_base_6 cap_cmim w=2.3u l=2.3u m=1
-XWfm_base_6 fm_base_6 vss_rf cparasitic C=0.5f
 XMf_base_6 fd_base_6 fine_base6 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_base_6 fd_base_6 vss_rf cparasitic C=6.5f
 XCf_band1_6 lg fd_band1_6 cap_cmim w=2.3u l=2.3u m=5
 XCfh_band1_6a lg fm_band1_6 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band1_6b fm_band1_6 fd_band1_6 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band1_6 fm_band1_6 vss_rf cparasitic C=0.5f
 XMf_band1_6 fd_band1_6 fine_band1_6 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_band1_6 fd_band1_6 vss_rf cparasitic C=6.0f
 XCf_band2_6 lg fd_band2_6 cap_cmim w=2.3u l=2.3u m=5
 XMf_band2_6 fd_band2_6 fine_band2_6 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_band2_6 fd_band2_6 vss_rf cparasitic C=5.5f
 XCf_band3_6 lg fd_band3_6 cap_cmim w=2.3u l=2.3u m=4
 XCfh_band3_6a lg fm_band3_6 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band3_6b fm_band3_6 fd_band3_6 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band3_6 fm_band3_6 vss_rf cparasitic C=0.5f
 XMf_band3_6 fd_band3_6 fine_band3_6 vss_rf vss_rf sg13_lv_nmos w=3u l=0.13u ng=1 m=1
-XWfd_band3_6 fd_band3_6 vss_rf cparasitic C=5.5f
 XCf_base_7 lg fd_base_7 cap_cmim w=2.3u l=2.3u m=7
 XMf_base_7 fd_base_7 fine_base7 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_base_7 fd_base_7 vss_rf cparasitic C=6.5f
 XCf_band1_7 lg fd_band1_7 cap_cmim w=2.3u l=2.3u m=5
 XCfh_band1_7a lg fm_band1_7 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band1_7b fm_band1_7 fd_band1_7 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band1_7 fm_band1_7 vss_rf cparasitic C=0.5f
 XMf_band1_7 fd_band1_7 fine_band1_7 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_band1_7 fd_band1_7 vss_rf cparasitic C=6.0f
 XCf_band2_7 lg fd_band2_7 cap_cmim w=2.3u l=2.3u m=5
 XCfh_band2_7a lg fm_band2_7 cap_cmim w=2.3u l=2.3u m=1
 XCfh_band2_7b fm_band2_7 fd_band2_7 cap_cmim w=2.3u l=2.3u m=1
-XWfm_band2_7 fm_band2_7 vss_rf cparasitic C=0.5f
 XMf_band2_7 fd_band2_7 fine_band2_7 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_band2_7 fd_band2_7 vss_rf cparasitic C=6.0f
 XCf_band3_7 lg fd_band3_7 cap_cmim w=2.3u l=2.3u m=5
 XMf_band3_7 fd_band3_7 fine_band3_7 vss_rf vss_rf sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XWfd_band3_7 fd_band3_7 vss_rf cparasitic C=5.5f
 * cascode stage
 XCdc lg gate cap_cmim w=36.5u l=36.5u m=1
 XRfeed bias gate vss_rf rppd w=0.5u l=115u m=1 b=0
 XMstage casc gate vss vss_rf sg13_lv_nmos w=152u l=0.13u ng=38 m=1
 XMcascode out vdd casc vss_rf sg13_lv_nmos w=200u l=0.13u ng=50 m=1
 XRload vdd out vss_rf rppd w=10u l=1.7u m=1 b=0
-* estimated wire loads
-XWwire_rf_in rf_in vss_rf cparasitic C=40.0f
-XWwire_lg lg vss_rf cparasitic C=30.0f
-XWwire_out out vss_rf cparasitic C=20.0f
-XWwire_casc casc vss_rf cparasitic C=10.0f
-XWwire_gate gate vss_rf cparasitic C=15.0f
 .ends core

@@ -85,3 +85,91 @@ A second review of the plan found three more cases by reading. Each was checked 
      - serious
      - A search starts on a rising edge of ``trim_start`` and clears ``done`` on that clock. ``done`` and ``trim_code`` hold until the next start, and the tester waits for ``done`` low and then high.
      - Icarus self-checking testbench with four bands in succession without reset.
+
+Review of the first cut
+-----------------------
+
+The first cut was read device by device, its sign-off was rerun on a clean clone, and the suspect cases were simulated one bench at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ``ff_hot`` the held level droops 9.6 mV in 200 ns against a 3% step of about 13 mV, so 7 of 8 samples decide wrong. A search holds code 0's level for seven codes (1.4 us), and the hold nodes kept their clamp devices during the search.
+     - serious
+     - Nothing but the track gates touches a hold node during a search, and the droop over 1.4 us at ``ff_hot`` stays below a fifth of the step.
+     - ``resolve`` with a long-hold case and its droop printed, 8 samples at every corner.
+   * - C2
+     - With 0.10 to 0.15 pF more at ``lg`` from the drawn bank, band 0 sits at code 0 at ``ss_hot`` with S11 of -10.6 dB, or 4.1% low.
+     - serious
+     - The core carries estimated plate and route loads, the coil is 24 nH, the stage device is 152 um and the fine switches are narrower, and the bank is re-centred (see Input network).
+     - ``rf``, ``noise`` and ``tune`` print the searched code at every band and corner, and ``bank`` prints the capacitance at ``lg`` for each code.
+   * - C3
+     - With one ground for the input loop and the stage, 0.3 nH in series with vdd and vss takes band 0 S11 to -7.9 dB at tt and 0.5 nH to -0.8 dB.
+     - serious
+     - Both banks and the pads return through their own pin ``vss_rf``. A 12 pF decoupler with a 9 ohm damping resistor resonates with 1 nH of bond wires at 1.45 GHz with a Q near 1, between the bands and their third harmonics.
+     - ``stability`` with 0.5 nH on vdd and vss and 0.1 nH on ``vss_rf``, all 32 codes.
+   * - C4
+     - S11 is -7.98 dB at ``ff_cold`` band 3.
+     - moderate
+     - cp raised so that R_st sits near 1.1 times the loop loss at tt, because the cap corners raise R_st by about 20% at the fast corners.
+     - ``s11`` row at every band and corner, at most -9 dB aimed for.
+   * - C5
+     - One trim tone of -26 dBm leaves 4.9 dB of backoff at tt band 0 and 2.6 dB at ``ss_cold`` band 0.
+     - moderate
+     - A tone level for each band, held in one file and used by the trim, p1db and resolve benches.
+     - ``trim_tone_backoff`` at every band and corner.
+   * - C6
+     - The op bench read devices by instance path, which the extracted core renumbers.
+     - moderate
+     - Headroom of the stage and cascode from one-finger replicas driven by the core's node voltages, which keep their names after extraction.
+     - ``op_headroom`` at every corner.
+   * - C7
+     - The 2 pF dc block divides the gate node of about 0.42 pF by 0.82.
+     - minor
+     - The stage device is now 152 um, so the gate node is about 0.33 pF and the block divides by 0.86. A larger block would add capacitance at ``lg``, which the loop cannot afford.
+     - ``gain`` row, at least 13.6 dB on the schematic.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The segment switches' bodies sit on ``vss_rf`` and the stage's on vss, while every substrate tie joins one substrate, so the extraction finds one net where the schematic has two.
+     - serious
+     - Every substrate tie and MOS body of ``core`` sits on ``vss_rf``. The stage's sources keep the net vss.
+     - LVS of ``core``.
+   * - P2
+     - The device through the dc block is 0.35 pF, so the fixed part at ``lg`` is 0.73 pF against 0.71 pF before drawing.
+     - serious
+     - Coil of 24 nH, stage device of 152 um, fine switches of 3 and 4 um, and the bank re-centred with its estimated loads.
+     - Searched codes printed by the AC benches at every band and corner.
+   * - P3
+     - cp and the bond wire of ``vss_rf`` resonate near 3 f0, so 0.5 nH takes pad HR3 to 6.4 dB at band 0.
+     - serious
+     - The gain, HR3, S11 and NF rows stay at the pads with ideal grounds. The stability rows use a return of 0.1 nH.
+     - ``stability``. The package sweep is not built yet and stands on the pending list.
+   * - P5
+     - The additions bring CI near its 30 minutes.
+     - moderate
+     - Faults aim at the shortest bench that catches them, and CI prints its wall time.
+     - ``.ci/run``.
+   * - P6
+     - A pure square law within 0.6 V allows about 4.8 dB of level spread for one tone.
+     - moderate
+     - The spread of each band's tone over the corners is taken from the gain over corners, and the detector is sized for both ends.
+     - ``resolve`` at both ends of each corner's level range.

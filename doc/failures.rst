@@ -34,3 +34,18 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - With trapezoidal steps of a tenth of a period, the trim picked code 1 where the .ac search picks code 3 (``trim`` at tt)
      - Trapezoidal integration pulls a resonance low by about (omega h) squared over 12, 3% at a tenth of a period, so every code peaked two codes early in the transient.
      - The trim transient steps at a thirtieth of a period (0.4%). It now stores code 3, the .ac search's own code, with a centre error of 0.80%.
+   * - With the bank's plate and route loads in the core, band 1 searched code 0 at tt and band 0 peaked at 1026 MHz at code 0 (``rf`` and ``tune`` at tt, 30 nH coil)
+     - The off capacitance of the 28 fine segments and three band lines (about 0.36 pF at band 0) and the stage through the dc block left the fixed part at ``lg`` at 0.90 pF against the 0.71 pF that 30 nH allows at the top of band 0.
+     - Coil of 24 nH, stage device of 152 um instead of 200 um, fine switches of 3 and 4 um, and the bank sized again per band from the capacitance that the ``bank`` bench reads for each code. Band 0 now centres at code 3.5 at tt with 20 fF of the bank's own fixed capacitor left as margin.
+   * - NF of 5.08 to 5.41 dB at ``ss_hot`` bands 1 to 3 after cp was raised for the match (``noise`` at ``ss_hot``)
+     - The channel noise of the gate band switches was the largest on-chip share of the output noise (3.3 of 16.8 aV2/Hz at band 3), and the bias diode's noise reached the gate and the follower's tail through a 0.6 pF decoupler.
+     - Gate band switches widened to about 0.12 um per fF of line capacitance and the bias decoupler raised to 4 pF. NF at ``ss_hot`` is now 4.74 to 4.88 dB.
+   * - S11 of -9.4 dB at ``ff_cold`` band 1 with R_st at 1.4 times the loop loss (the loop model of the ``bank`` bench's capacitances, and ``rf`` at ``ff_cold``)
+     - The cap corners move cp by about 9%, so R_st rises about 20% at the fast corners. The gain search also picks the code whose resonance lies just above the band target, where the match falls faster than below it.
+     - cp raised by 10%, so R_st sits near 1.1 times the loop loss at tt. The worst S11 on the schematic is now -9.44 dB (``ff_cold`` band 1, code 5).
+   * - Fine span, second attempt: 12.1 to 13.1% over bands and corners against 14% (``tune`` at every band and corner, 2026-12-24)
+     - The elements were sized per band for equal steps of 1.84% at tt, which the half-unit grain holds to 1.79 to 1.91% over the corners. Seven steps of at most 2% reach 14% only if every step is 2.00% at every corner, while the steps move by 3 to 5% between the slow and fast corners.
+     - Kept, because the largest step (1.91% at ``ff_hot`` band 3) leaves room for mismatch. The span row stays on the pending list.
+   * - Fine span, third attempt: 12.6 to 13.5% against 14% (``tune`` at every band and corner, 2026-12-24, bank sized for steps of 1.92% at bands 0 and 1 and 1.88% at bands 2 and 3)
+     - Steps nearer 2% at the bands with the most margin raise the span by 0.4 to 0.9%, but the largest step reaches 1.99% (``ss_hot`` band 0), so a mismatch sample would break the step row.
+     - Not kept. The second attempt's sizes stand, and the span row is shown out of reach by the analysis above.

@@ -1,14 +1,9 @@
-import math
 from pathlib import Path
 
 from core_table import (CASCODE_DEVICE, CP_FIXED, CP_LINES, DC_BLOCK, FEED, FINE, FINE_LINES, GATE_FIXED,
-                        GATE_LINES, LOAD, PLATE_SHARE, ROUTE_FINE_FF, ROUTE_LINE_FF, STAGE_DEVICE, UNIT_UM, WIRE_FF)
+                        GATE_LINES, LOAD, STAGE_DEVICE, UNIT_UM)
 
 CELLS = Path(__file__).resolve().parent.parent
-
-
-def cmim_ff(w, l):
-    return 1.5 * w * l + 0.08 * (w + l)
 
 
 def control(line, element):
@@ -26,17 +21,12 @@ def switch(name, drain, gate, w, fingers):
     lines.append(f"XM{name} {drain} {gate} vss_rf vss_rf sg13_lv_nmos w={w}u l=0.13u ng={fingers} m=1")
 
 
-def load(name, net, ff):
-    lines.append(f"XW{name} {net} vss_rf cparasitic C={ff:.1f}f")
-
-
 lines.append("* cp bank")
 for i, (w, l) in enumerate(CP_FIXED):
     lines.append(f"XCcp_fixed{i} rf_in vss_rf cap_cmim w={w}u l={l}u m=1")
 for n, ((w, l), (sw, fingers)) in enumerate(CP_LINES, 1):
     lines.append(f"XCcp_line{n} rf_in cp_d{n} cap_cmim w={w}u l={l}u m=1")
     switch(f"cp_line{n}", f"cp_d{n}", f"band_line{n}", sw, fingers)
-    load(f"cp_d{n}", f"cp_d{n}", PLATE_SHARE * cmim_ff(w, l) + ROUTE_LINE_FF)
 
 lines.append("* gate bank, band lines")
 for i, (w, l) in enumerate(GATE_FIXED):
@@ -44,10 +34,8 @@ for i, (w, l) in enumerate(GATE_FIXED):
 for n, ((w, l), (sw, fingers)) in enumerate(GATE_LINES, 1):
     lines.append(f"XCgate_line{n} lg gate_d{n} cap_cmim w={w}u l={l}u m=1")
     switch(f"gate_line{n}", f"gate_d{n}", f"band_line{n}", sw, fingers)
-    load(f"gate_d{n}", f"gate_d{n}", PLATE_SHARE * cmim_ff(w, l) + ROUTE_LINE_FF)
 
 lines.append("* gate bank, fine elements of unit arrays, a half unit is two units in series")
-unit_ff = cmim_ff(UNIT_UM, UNIT_UM)
 for e, element in enumerate(FINE, 1):
     for line, (whole, half, sw, fingers) in zip(FINE_LINES, element):
         tag = f"{line}_{e}"
@@ -56,9 +44,7 @@ for e, element in enumerate(FINE, 1):
         if half:
             lines.append(f"XCfh_{tag}a lg fm_{tag} cap_cmim w={UNIT_UM}u l={UNIT_UM}u m=1")
             lines.append(f"XCfh_{tag}b fm_{tag} fd_{tag} cap_cmim w={UNIT_UM}u l={UNIT_UM}u m=1")
-            load(f"fm_{tag}", f"fm_{tag}", PLATE_SHARE * unit_ff)
         switch(f"f_{tag}", f"fd_{tag}", control(line, e), sw, fingers)
-        load(f"fd_{tag}", f"fd_{tag}", PLATE_SHARE * unit_ff * (whole + half) + ROUTE_FINE_FF)
 
 lines.append("* cascode stage")
 lines.append(f"XCdc lg gate cap_cmim w={DC_BLOCK[0]}u l={DC_BLOCK[1]}u m=1")
@@ -66,9 +52,5 @@ lines.append(f"XRfeed bias gate vss_rf rppd w={FEED[0]}u l={FEED[1]}u m=1 b=0")
 lines.append(f"XMstage casc gate vss vss_rf sg13_lv_nmos w={STAGE_DEVICE[0]}u l=0.13u ng={STAGE_DEVICE[1]} m=1")
 lines.append(f"XMcascode out vdd casc vss_rf sg13_lv_nmos w={CASCODE_DEVICE[0]}u l=0.13u ng={CASCODE_DEVICE[1]} m=1")
 lines.append(f"XRload vdd out vss_rf rppd w={LOAD[0]}u l={LOAD[1]}u m=1 b=0")
-
-lines.append("* estimated wire loads")
-for net, ff in WIRE_FF.items():
-    load(f"wire_{net}", net, ff)
 lines.append(".ends core")
 (CELLS / "core.spice").write_text("\n".join(lines) + "\n")

@@ -34,9 +34,3 @@ LOAD = (10, 1.7)
 STAGE_DEVICE = (152, 38)
 # gate at vdd
 CASCODE_DEVICE = (200, 50)
-
-# estimated loads until the core is extracted, in fF
-PLATE_SHARE = 0.06
-ROUTE_FINE_FF = 3
-ROUTE_LINE_FF = 5
-WIRE_FF = {"rf_in": 40, "lg": 30, "out": 20, "casc": 10, "gate": 15}

@@ -1,0 +1,89 @@
+core bench: hr3 of the drawn core from the rf pad to the cascode output
+* the code search reads the source frame at the follower output, hr3 the pad frame v(out)/v(rf_in)
+.param band=1 code=4
+.param f0={band==0 ? 1070e6 : band==1 ? 830e6 : band==2 ? 710e6 : 640e6}
+
+vsupply vdd 0 {vdd}
+
+* the bias diode and the follower are repeated here from their leaves as plain devices, because a
+* bench cell without a layout would leave the row judged on the schematic
+iref vdd iref 100u
+xbias_diode iref iref 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xbias_cap iref 0 cap_cmim w=52e-6 l=52e-6 m=1
+xfollower_coupling out follower_gate cap_cmim w=30e-6 l=30e-6 m=1
+xfollower_feed vdd follower_gate 0 rppd w=0.5e-6 l=80e-6 m=1 b=0
+xfollower_device vdd follower_gate rf_out 0 sg13_lv_nmos w=100u l=0.13u ng=25 m=1
+xfollower_tail rf_out iref 0 0 sg13_lv_nmos w=100u l=0.13u ng=25 m=1
+xfollower_wire_out rf_out 0 cparasitic C=20f
+xfollower_wire_gate follower_gate 0 cparasitic C=10f
+cmixer rf_out 0 0.5p
+
+vsource emf 0 dc 0 ac 1
+rsource emf rf_in 50 temp=16.85
+.include include/board_coil.sp
+
+* band and fine lines as the decoder drives them: thermometer codes, fine segments gated by band
+.subckt control_line pin on=0
+vlevel level 0 {on*vdd}
+rlevel level pin 100
+.ends control_line
+
+xband1 band_line1 control_line on={band>=1}
+xband2 band_line2 control_line on={band>=2}
+xband3 band_line3 control_line on={band>=3}
+xbase1 fine_base1 control_line on={code>=1}
+xbase2 fine_base2 control_line on={code>=2}
+xbase3 fine_base3 control_line on={code>=3}
+xbase4 fine_base4 control_line on={code>=4}
+xbase5 fine_base5 control_line on={code>=5}
+xbase6 fine_base6 control_line on={code>=6}
+xbase7 fine_base7 control_line on={code>=7}
+xband1_1 fine_band1_1 control_line on={band>=1 && code>=1}
+xband1_2 fine_band1_2 control_line on={band>=1 && code>=2}
+xband1_3 fine_band1_3 control_line on={band>=1 && code>=3}
+xband1_4 fine_band1_4 control_line on={band>=1 && code>=4}
+xband1_5 fine_band1_5 control_line on={band>=1 && code>=5}
+xband1_6 fine_band1_6 control_line on={band>=1 && code>=6}
+xband1_7 fine_band1_7 control_line on={band>=1 && code>=7}
+xband2_1 fine_band2_1 control_line on={band>=2 && code>=1}
+xband2_2 fine_band2_2 control_line on={band>=2 && code>=2}
+xband2_3 fine_band2_3 control_line on={band>=2 && code>=3}
+xband2_4 fine_band2_4 control_line on={band>=2 && code>=4}
+xband2_5 fine_band2_5 control_line on={band>=2 && code>=5}
+xband2_6 fine_band2_6 control_line on={band>=2 && code>=6}
+xband2_7 fine_band2_7 control_line on={band>=2 && code>=7}
+xband3_1 fine_band3_1 control_line on={band>=3 && code>=1}
+xband3_2 fine_band3_2 control_line on={band>=3 && code>=2}
+xband3_3 fine_band3_3 control_line on={band>=3 && code>=3}
+xband3_4 fine_band3_4 control_line on={band>=3 && code>=4}
+xband3_5 fine_band3_5 control_line on={band>=3 && code>=5}
+xband3_6 fine_band3_6 control_line on={band>=3 && code>=6}
+xband3_7 fine_band3_7 control_line on={band>=3 && code>=7}
+
+* ideal grounds at the pads, as the specification defines the rows
+xcore rf_in lg out iref band_line1 band_line2 band_line3
++ fine_base1 fine_base2 fine_base3 fine_base4 fine_base5 fine_base6 fine_base7
++ fine_band1_1 fine_band1_2 fine_band1_3 fine_band1_4 fine_band1_5 fine_band1_6 fine_band1_7
++ fine_band2_1 fine_band2_2 fine_band2_3 fine_band2_4 fine_band2_5 fine_band2_6 fine_band2_7
++ fine_band3_1 fine_band3_2 fine_band3_3 fine_band3_4 fine_band3_5 fine_band3_6 fine_band3_7
++ vdd 0 0 core
+
+* corner readback for the code search
+bcorner_temp corner_temp 0 v=temper
+rcorner_temp corner_temp 0 1meg
+vband_f0 band_f0 0 {f0}
+rband_f0 band_f0 0 1meg
+
+.include include/code_search.sp
+.control
+ac lin 1 $target_hz $target_hz
+let core_gain_db = db(v(out)/v(rf_in))
+set gain_f0 = "$&core_gain_db"
+echo "core_gain_db = $&core_gain_db"
+
+let third_hz = 3*$target_hz
+ac lin 1 $&third_hz $&third_hz
+let hr3_db = $gain_f0 - db(v(out)/v(rf_in))
+echo "hr3_db = $&hr3_db"
+.endc
+.end

@@ -21,19 +21,19 @@ def switch(name, drain, gate, w, fingers):
     lines.append(f"XM{name} {drain} {gate} vss_rf vss_rf sg13_lv_nmos w={w}u l=0.13u ng={fingers} m=1")
 
 
+def band_bank(name, top, fixed, band_lines):
+    for i, (w, l) in enumerate(fixed):
+        lines.append(f"XC{name}_fixed{i} {top} vss_rf cap_cmim w={w}u l={l}u m=1")
+    for n, ((w, l), (sw, fingers)) in enumerate(band_lines, 1):
+        lines.append(f"XC{name}_line{n} {top} {name}_d{n} cap_cmim w={w}u l={l}u m=1")
+        switch(f"{name}_line{n}", f"{name}_d{n}", f"band_line{n}", sw, fingers)
+
+
 lines.append("* cp bank")
-for i, (w, l) in enumerate(CP_FIXED):
-    lines.append(f"XCcp_fixed{i} rf_in vss_rf cap_cmim w={w}u l={l}u m=1")
-for n, ((w, l), (sw, fingers)) in enumerate(CP_LINES, 1):
-    lines.append(f"XCcp_line{n} rf_in cp_d{n} cap_cmim w={w}u l={l}u m=1")
-    switch(f"cp_line{n}", f"cp_d{n}", f"band_line{n}", sw, fingers)
+band_bank("cp", "rf_in", CP_FIXED, CP_LINES)
 
 lines.append("* gate bank, band lines")
-for i, (w, l) in enumerate(GATE_FIXED):
-    lines.append(f"XCgate_fixed{i} lg vss_rf cap_cmim w={w}u l={l}u m=1")
-for n, ((w, l), (sw, fingers)) in enumerate(GATE_LINES, 1):
-    lines.append(f"XCgate_line{n} lg gate_d{n} cap_cmim w={w}u l={l}u m=1")
-    switch(f"gate_line{n}", f"gate_d{n}", f"band_line{n}", sw, fingers)
+band_bank("gate", "lg", GATE_FIXED, GATE_LINES)
 
 lines.append("* gate bank, fine elements of unit arrays, a half unit is two units in series")
 for e, element in enumerate(FINE, 1):

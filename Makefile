@@ -22,7 +22,7 @@ corners: build
 unit:
 	python3 -m pytest -q tests
 
-test: build unit signoff
+test: build unit rules signoff
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done

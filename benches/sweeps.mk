@@ -1,1 +1,43 @@
 # mismatch and crossing sweeps, outside CI
+SWEEPS := build/sweeps
+MC_BENCHES := resolve tune rf
+MC_SAMPLES := 30
+MC_SIM = signoff sim benches/mismatch.toml $(MC_BENCHES) --corner tt --samples $(MC_SAMPLES) -j 2
+CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
+CROSSING_BENCHES := rf tune op power resolve logic_smoke
+CROSSING_SIM = signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 2 --corner
+
+.PHONY: rules mc crossings
+
+# own measure of LU.b and the wide-metal spacing on the drawn core
+rules: build/layout/core.gds
+	python3 tools/layout_rules.py build/layout/core.gds core
+
+# the page is written even where a row misses, and the target then fails with the run's status
+mc: build
+	rm -rf $(SWEEPS)/mc
+	mkdir -p $(SWEEPS)
+	commit=$$(git log -1 --format=%h) && test -n "$$commit" || exit 1; \
+	start=$$(date +%s); status=0; \
+	$(MC_SIM) --out $(SWEEPS)/mc > $(SWEEPS)/mc.log 2>&1 || status=1; \
+	tail -n 3 $(SWEEPS)/mc.log; \
+	python3 benches/sweep_table.py --config benches/mismatch.toml --output doc/mismatch.rst \
+		--command "$(MC_SIM)" --date $$(date +%F) --commit $$commit \
+		--minutes $$(( ($$(date +%s) - start + 30) / 60 )) \
+		mismatch --values $(SWEEPS)/mc/spec/values.csv --log $(SWEEPS)/mc.log || status=1; \
+	exit $$status
+
+crossings: build
+	rm -rf $(SWEEPS)/crossings
+	mkdir -p $(SWEEPS)/crossings
+	commit=$$(git log -1 --format=%h) && test -n "$$commit" || exit 1; \
+	start=$$(date +%s); status=0; \
+	for corner in $(CROSSINGS); do \
+		$(CROSSING_SIM) $$corner --out $(SWEEPS)/crossings/$$corner > $(SWEEPS)/crossings/$$corner.log 2>&1 || status=1; \
+		tail -n 1 $(SWEEPS)/crossings/$$corner.log; \
+	done; \
+	python3 benches/sweep_table.py --config benches/crossings.toml --output doc/crossings.rst \
+		--command "$(CROSSING_SIM) CORNER" --date $$(date +%F) --commit $$commit \
+		--minutes $$(( ($$(date +%s) - start + 30) / 60 )) \
+		crossings $(foreach corner,$(CROSSINGS),$(SWEEPS)/crossings/$(corner).log) || status=1; \
+	exit $$status

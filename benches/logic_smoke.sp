@@ -55,7 +55,9 @@ set num_threads=1
 set xtrtol=7
 save clk trim_start det_en done cmp_clk track_a track_b trim_code0 trim_code1 trim_code2
 + band_line1 fine_band1_5 fine_base5 fine_code0 fine_code2 vdd
-tran 5n 2.4u
+* a 1 ns step limit keeps ngspice from rejecting a step that the cosimulation has already
+* passed, which voided the run at ff, 105 c and 1.08 v
+tran 5n 2.4u 0 1n
 
 meas tran supply find v(vdd) at=2.3u
 let half = supply / 2

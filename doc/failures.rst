@@ -49,3 +49,33 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - Fine span, third attempt: 12.6 to 13.5% against 14% (``tune`` at every band and corner, 2026-12-24, bank sized for steps of 1.92% at bands 0 and 1 and 1.88% at bands 2 and 3)
      - Steps nearer 2% at the bands with the most margin raise the span by 0.4 to 0.9%, but the largest step reaches 1.99% (``ss_hot`` band 0), so a mismatch sample would break the step row.
      - Not kept. The second attempt's sizes stand, and the span row is shown out of reach by the analysis above.
+   * - On the extracted core with the 24 nH coil, band 0 centred near code 2 at tt and its steps reached 2.17% at ``ss_hot`` (``bank`` at tt, ``ss_hot`` and ``ff_cold``, extracted)
+     - The drawn bank added 45 fF more at ``lg`` than the estimated loads, and the drains of one element's four segments couple by 11 to 22 fF, so switching a base segment also moves the off capacitance of its neighbours. The increments were 1.16 to 1.33 times the estimate for base segments and 0.64 to 0.79 times for band 3 segments.
+     - Coil of 22 nH, and every segment sized again from the increments that the ``bank`` bench reads on the extracted core, in two passes. Steps are now 1.77 to 1.92% and the searched codes lie between 1 and 6 at every band and corner.
+   * - The kit's 2.3 um cap_cmim drew its TopMetal1 1.26 um wide, below TM1.a (first DRC of the core)
+     - The PCell sizes the top plate's metal from the device and does not widen it for a small unit.
+     - A TopMetal1 island of 1.9 um on each unit.
+   * - Cells placed at the wrong spot by the layout script
+     - ``pya.DTrans(x, y)`` with two numbers is read as rotation and mirror, not as a shift.
+     - The script passes a ``DVector``.
+   * - Via cuts of 0.185 and 0.195 um (V1.a)
+     - Every edge was snapped to the grid on its own.
+     - The array origin is snapped and the cut size kept exact.
+   * - A half unit's middle node shorted to its drain (LVS)
+     - The upper unit's Metal5 reached down onto the lower unit's plate.
+     - The extension starts 0.42 um above the lower plate.
+   * - ``make layout`` wrote no GDS and said nothing
+     - KLayout exits 0 when a script raises ``SystemExit`` with a message.
+     - The script raises ``RuntimeError``, and the make rule checks that the GDS is not empty.
+   * - Fine drains of different elements coupled by 20 to 24 fF in the first array
+     - The first placement mixed elements within a column and ran their buses side by side.
+     - One element for each pair of columns, tracks alternating on Metal3 and Metal4, and buses grouped by element. Coupling between elements is now at most 9.3 fF.
+   * - ``lg`` had 83 fF to ``vss_rf`` in the first drawn core
+     - The ``lg`` metal ran over open field beside the array.
+     - A low trunk and a spine over the first unit column, now 54.6 fF.
+   * - ``logic_smoke`` stopped with a time reversal in the Icarus bridge at ``ff_hot_low`` (1.08 V, 105 C, ``make crossings``)
+     - ngspice rejected a time step after the cosimulation had already moved on.
+     - A step limit of 1 ns in the bench. It now runs at ``ff_hot_low``, tt and ``ss_cold`` and reads code 5 (``signoff sim benches/crossings.toml logic_smoke --corner ff_hot_low,tt,ss_cold --samples 0``, 2026-12-24).
+   * - ``resolve`` made 2 wrong decisions without mismatch at ``ff_hot_low`` and ``ff_wcs_hot`` (``make crossings``, before the detector was resized)
+     - The detector step fell to 3.2 mV, because its bias and range were sized at tt only.
+     - See the detector entries below.

@@ -1,28 +1,44 @@
 resolve bench: detector and comparator decisions on 3% level steps through the whole chain
-* the tone is applied at the rf pad through 50 ohm and the coil, band 1 at code 4
+* the tone enters at band 1, code 4, scaled at the source so that rf_out carries first the
+* highest and then the lowest level that the four bands' trim tones give at this corner
 .include ../spice/rx.sp
 .include include/rx_fixture.sp
 .include include/trim_tone.sp
 
-* three times faster than the project's reltol of 1e-4, and the decisions read here are 10 mV apart
+* three times faster than the project's reltol of 1e-4, and the decisions read here are mV apart
 .option reltol=1e-3
 
-* tone level relative to the first comparison, stepped at the source on zero crossings
-* 1: 1.00 on a, 2: +3% on b, 3: -3% on a, 4: +3% on a, 5: -3% on b
-vlevel level 0 pwl(0 1 400n 1 401n 1.03 600n 1.03 601n 0.9991 800n 0.9991 801n 1.0609
-+ 1000n 1.0609 1001n 1.0291)
+* emf amplitudes of the two ends, set by the control section
+.param high_emf=0.03 low_emf=0.02
+
+* codes of 200 ns from 210 ns, after the logic's 200 ns of detector settling
+* high end: 0 b 1.00, 1 a 1.03 (a wins), 2 b 1.0609 (b wins)
+* low end, a new search: 3 b 1.00, 4 a 0.97, 5 a 0.6, 6 a 0.8, 7 a 0.9, 8 a 0.95, 9 a 0.97,
+* 10 a 1.03 (a wins over the level that b has held for seven codes)
+vlevel level 0 pwl(0 {high_emf} 410n {high_emf} 411n {1.03*high_emf} 610n {1.03*high_emf}
++ 611n {1.0609*high_emf} 810n {1.0609*high_emf} 811n {low_emf} 1010n {low_emf} 1011n {0.97*low_emf}
++ 1210n {0.97*low_emf} 1211n {0.6*low_emf} 1410n {0.6*low_emf} 1411n {0.8*low_emf} 1610n {0.8*low_emf}
++ 1611n {0.9*low_emf} 1810n {0.9*low_emf} 1811n {0.95*low_emf} 2010n {0.95*low_emf} 2011n {0.97*low_emf}
++ 2210n {0.97*low_emf} 2211n {1.03*low_emf})
 rlevel level 0 1meg
-btone tone 0 v={sqrt(0.4*pow(10, trim_tone_dbm/10))}*v(level)*sin(2*pi*{f0}*time)
+btone tone 0 v=v(level)*sin(2*pi*{f0}*time)
+
+* the four trim tones, read back by the control section
+vtone_dbm0 tone_dbm0 0 {tone_band0}
+vtone_dbm1 tone_dbm1 0 {tone_band1}
+vtone_dbm2 tone_dbm2 0 {tone_band2}
+vtone_dbm3 tone_dbm3 0 {tone_band3}
 
 * control as the search logic drives it, through kit buffers with 100 ps edges
 ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
-vtrack_a track_a_drive 0 pwl(0 0 202n 0 202.1n {vdd} 342n {vdd} 342.1n 0
-+ 602n 0 602.1n {vdd} 742n {vdd} 742.1n 0 802n 0 802.1n {vdd} 942n {vdd} 942.1n 0)
-vtrack_b track_b_drive 0 pwl(0 0 402n 0 402.1n {vdd} 542n {vdd} 542.1n 0 1002n 0 1002.1n {vdd} 1142n
-+ {vdd} 1142.1n 0)
-vclock clock_drive 0 pwl(0 0 350n 0 350.1n {vdd} 360n {vdd} 360.1n 0 550n 0 550.1n {vdd} 560n {vdd}
-+ 560.1n 0 750n 0 750.1n {vdd} 760n {vdd} 760.1n 0 950n 0 950.1n {vdd} 960n {vdd} 960.1n 0 1150n 0
-+ 1150.1n {vdd} 1160n {vdd} 1160.1n 0)
+vtrack_a track_a_drive 0 pwl(0 0 410n 0 410.1n {vdd} 570n {vdd} 570.1n 0
++ 1010n 0 1010.1n {vdd} 1170n {vdd} 1170.1n 0 1210n 0 1210.1n {vdd} 1370n {vdd} 1370.1n 0
++ 1410n 0 1410.1n {vdd} 1570n {vdd} 1570.1n 0 1610n 0 1610.1n {vdd} 1770n {vdd} 1770.1n 0
++ 1810n 0 1810.1n {vdd} 1970n {vdd} 1970.1n 0 2010n 0 2010.1n {vdd} 2170n {vdd} 2170.1n 0
++ 2210n 0 2210.1n {vdd} 2370n {vdd} 2370.1n 0)
+vtrack_b track_b_drive 0 pwl(0 0 210n 0 210.1n {vdd} 370n {vdd} 370.1n 0
++ 610n 0 610.1n {vdd} 770n {vdd} 770.1n 0 810n 0 810.1n {vdd} 970n {vdd} 970.1n 0)
+vclock clock_drive 0 pulse(0 {vdd} 390n 0.1n 0.1n 20n 200n)
 xen det_en en_drive vdd 0 sg13g2_buf_1
 xtrack_a track_a track_a_drive vdd 0 sg13g2_buf_1
 xtrack_b track_b track_b_drive vdd 0 sg13g2_buf_1
@@ -31,33 +47,121 @@ xlogic_in cmp_logic cmp_out vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
-set xtrtol=7
-save v(xrx.hold_a) v(xrx.hold_b) v(cmp_out)
-tran 100p 1200n 0 100p
 
-* comparator input, in_p minus in_n, just before each strobe
+* the four trim tones as emf amplitudes
+op
+let emf = sqrt(0.4*10^(v(tone_dbm0)/10))
+set emf0 = "$&emf"
+let emf = sqrt(0.4*10^(v(tone_dbm1)/10))
+set emf1 = "$&emf"
+let emf = sqrt(0.4*10^(v(tone_dbm2)/10))
+set emf2 = "$&emf"
+let emf = sqrt(0.4*10^(v(tone_dbm3)/10))
+set emf3 = "$&emf"
+
+* each band's tone at rf_out at its strongest code, as the search would find it at this corner
+set level_high = 0
+set level_low = 10
+set gain_14 = 1
+foreach band 0 1 2 3
+  set best = 0
+  foreach code 0 1 2 3 4 5 6 7
+    alterparam band=$band
+    alterparam code=$code
+    reset
+    let hz = 1070e6*($band eq 0) + 830e6*($band eq 1) + 710e6*($band eq 2) + 640e6*($band eq 3)
+    set hz = "$&hz"
+    ac lin 1 $hz $hz
+    let gain = mag(v(rf_out))
+    set gain = "$&gain"
+    if $gain > $best
+      set best = "$gain"
+    end
+    if $band = 1
+      if $code = 4
+        set gain_14 = "$gain"
+      end
+    end
+  end
+  let level = $best*($emf0*($band eq 0) + $emf1*($band eq 1) + $emf2*($band eq 2) + $emf3*($band eq 3))
+  set level = "$&level"
+  if $level > $level_high
+    set level_high = "$level"
+  end
+  if $level < $level_low
+    set level_low = "$level"
+  end
+end
+let level_high_mv = 1e3*$level_high
+let level_low_mv = 1e3*$level_low
+echo "level_high_mv = $&level_high_mv"
+echo "level_low_mv = $&level_low_mv"
+
+* the same levels at rf_out from band 1 at code 4; a first transient at the high level
+* corrects the amplitude for the loop detuning that the time step causes
+let high = $level_high/$gain_14
+set high = "$&high"
+alterparam band=1
+alterparam code=4
+alterparam high_emf=$high
+reset
+save v(rf_out)
+tran 100p 200n 0 100p
+meas tran first_pp pp v(rf_out) from=120n to=200n
+let high = 2*$high*$level_high/first_pp
+let low = high*$level_low/$level_high
+alterparam high_emf=$&high
+alterparam low_emf=$&low
+reset
+save v(xrx.hold_a) v(xrx.hold_b) v(cmp_out) v(rf_out)
+tran 100p 2410n 0 100p
+
+* rf_out as the detector sees it, code 0 and code 3
+meas tran high_pp pp v(rf_out) from=300n to=370n
+meas tran low_pp pp v(rf_out) from=900n to=970n
+let rf_high_mv = 500*high_pp
+let rf_low_mv = 500*low_pp
+echo "rf_high_mv = $&rf_high_mv"
+echo "rf_low_mv = $&rf_low_mv"
+
+* comparator input, in_p minus in_n, just before each strobe, and cmp_out as the logic reads it
 let input = v(xrx.hold_b) - v(xrx.hold_a)
-meas tran diff2 find input at=548n
-meas tran diff3 find input at=748n
-meas tran diff4 find input at=948n
-meas tran diff5 find input at=1148n
-
-* cmp_out must be high exactly when the level held on a is the higher
-meas tran out2 find v(cmp_out) at=590n
-meas tran out3 find v(cmp_out) at=790n
-meas tran out4 find v(cmp_out) at=990n
-meas tran out5 find v(cmp_out) at=1190n
-let wrong_decisions = (out2 gt 0.6) + (out3 gt 0.6) + (out4 lt 0.6) + (out5 lt 0.6)
+let expect = 0*vector(11)
+let expect[1] = 1
+let expect[10] = 1
+let wrong_decisions = 0
+let cmp_margin_mv = 1e3
+foreach code 1 2 4 5 6 7 8 9 10
+  let strobe = 388e-9 + 200e-9*$code
+  let read = 409e-9 + 200e-9*$code
+  meas tran diff find input at=$&strobe
+  meas tran out find v(cmp_out) at=$&read
+  let high_wins = out gt 0.6
+  if high_wins ne expect[$code]
+    let wrong_decisions = wrong_decisions + 1
+  end
+  let margin = 1e3*diff*(2*expect[$code] - 1)
+  if margin < cmp_margin_mv
+    let cmp_margin_mv = margin
+  end
+end
 echo "wrong_decisions = $&wrong_decisions"
-
-let det_step_mv = 1e3*min(min(abs(diff2), abs(diff3)), min(abs(diff4), abs(diff5)))
-echo "det_step_mv = $&det_step_mv"
-
-* margin: the input on the side of the right decision, least over the four strobes,
-* so it is negative where a decision went wrong; it does not subtract the offset
-let margin_low = min(-diff2, -diff3)
-let margin_high = min(diff4, diff5)
-let cmp_margin_mv = 1e3*min(margin_low, margin_high)
 echo "cmp_margin_mv = $&cmp_margin_mv"
+
+* 3% steps at both ends, as held just before the strobe
+meas tran a_high find v(xrx.hold_a) at=788n
+meas tran b_high find v(xrx.hold_b) at=788n
+meas tran a_low find v(xrx.hold_a) at=1188n
+meas tran b_low find v(xrx.hold_b) at=1188n
+let step_high_mv = 1e3*(a_high - b_high)
+let step_low_mv = 1e3*(a_low - b_low)
+echo "step_high_mv = $&step_high_mv"
+echo "step_low_mv = $&step_low_mv"
+
+* level held on b from the end of its track in code 3 to the last strobe, 1.42 us later
+meas tran held_first find v(xrx.hold_b) at=975n
+meas tran held_last find v(xrx.hold_b) at=2388n
+let hold_droop_mv = 1e3*abs(held_last - held_first)
+echo "hold_droop_mv = $&hold_droop_mv"
 .endc
 .end

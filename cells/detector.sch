@@ -21,10 +21,10 @@ C {lab_pin.sym} 280 30 0 0 {name=l10 lab=rep_top}
 C {lab_pin.sym} 240 0 0 0 {name=l11 lab=en_b}
 C {lab_pin.sym} 280 0 0 0 {name=l12 lab=vdd}
 T {replica off in receive mode} 300 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 280 180 0 0 {name=R1 w=0.5u l=1100u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 280 180 0 0 {name=R1 w=0.5u l=540u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 280 150 0 0 {name=l13 lab=rep_top}
 C {lab_pin.sym} 280 210 0 0 {name=l14 lab=vb}
-T {1.5 uA at tt, tracks rl} 310 170 0 0 0.2 0.2 {}
+T {3 uA at tt, tracks r3} 310 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 360 0 0 {name=M4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 330 0 0 {name=l15 lab=vb}
 C {lab_pin.sym} 280 390 0 0 {name=l16 lab=vss}
@@ -37,121 +37,115 @@ C {lab_pin.sym} 280 570 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 240 540 0 0 {name=l21 lab=en_b}
 C {lab_pin.sym} 280 540 0 0 {name=l22 lab=vss}
 T {grounds the bias when off} 300 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {iopin.sym} 520 -30 0 0 {name=p23 lab=rf_out}
-C {lab_pin.sym} 520 30 0 0 {name=l24 lab=gate}
-T {150 fF, 0.82 of the tone reaches the gate} 550 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 520 180 0 0 {name=R2 w=0.5u l=200u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 150 0 0 {name=l25 lab=gate}
-C {lab_pin.sym} 520 210 0 0 {name=l26 lab=vb}
-T {104 kohm, far above the gate reactance} 550 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 540 0 0 {name=C11 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 510 0 0 {name=l23 lab=vb}
+C {lab_pin.sym} 520 570 0 0 {name=l24 lab=vss}
+T {keeps the tone that leaks through r2 off the replica} 550 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {iopin.sym} 520 -30 0 0 {name=p25 lab=rf_out}
+C {lab_pin.sym} 520 30 0 0 {name=l26 lab=gate}
+T {0.6 pF, 0.95 of the tone reaches the gate} 550 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 520 180 0 0 {name=R2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 150 0 0 {name=l27 lab=gate}
+C {lab_pin.sym} 520 210 0 0 {name=l28 lab=vb}
+T {26 kohm, 16 ns with c1, so a step of the dc at rf_out is gone within a track} 550 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 360 0 0 {name=M5 l=0.13u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 330 0 0 {name=l27 lab=out}
-C {lab_pin.sym} 800 390 0 0 {name=l28 lab=vss}
-C {lab_pin.sym} 760 360 0 0 {name=l29 lab=gate}
-C {lab_pin.sym} 800 360 0 0 {name=l30 lab=vss}
-T {near threshold, square law from 120 to 200 mV} 820 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 800 30 0 0 {name=l32 lab=load_top}
-C {lab_pin.sym} 760 0 0 0 {name=l33 lab=en_b}
-C {lab_pin.sym} 800 0 0 0 {name=l34 lab=vdd}
-T {no load current when off} 820 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 330 0 0 {name=l29 lab=out}
+C {lab_pin.sym} 800 390 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 760 360 0 0 {name=l31 lab=gate}
+C {lab_pin.sym} 800 360 0 0 {name=l32 lab=vss}
+T {moderate inversion, near square law over the trim levels} 820 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 800 30 0 0 {name=l34 lab=load_top}
+C {lab_pin.sym} 760 0 0 0 {name=l35 lab=en_b}
+C {lab_pin.sym} 800 0 0 0 {name=l36 lab=vdd}
+T {no load current when off, small drop at 30 uA} 820 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 180 0 0 {name=R3 w=0.5u l=54u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 150 0 0 {name=l35 lab=load_top}
-C {lab_pin.sym} 800 210 0 0 {name=l36 lab=out}
-T {28 kohm sets the 20 ns settling} 830 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 150 0 0 {name=l37 lab=load_top}
+C {lab_pin.sym} 800 210 0 0 {name=l38 lab=out}
+T {28 kohm, hold settles in 160 ns} 830 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1040 360 0 0 {name=C2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 330 0 0 {name=l37 lab=out}
-C {lab_pin.sym} 1040 390 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 1040 330 0 0 {name=l39 lab=out}
+C {lab_pin.sym} 1040 390 0 0 {name=l40 lab=vss}
 T {first ripple pole} 1070 350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 540 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 510 0 0 {name=l39 lab=out}
-C {lab_pin.sym} 1060 570 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 1020 540 0 0 {name=l41 lab=en_b}
-C {lab_pin.sym} 1060 540 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 1060 510 0 0 {name=l41 lab=out}
+C {lab_pin.sym} 1060 570 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 1020 540 0 0 {name=l43 lab=en_b}
+C {lab_pin.sym} 1060 540 0 0 {name=l44 lab=vss}
 T {holds out low when off} 1080 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 180 0 0 {name=R4 w=0.5u l=39u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 150 0 0 {name=l43 lab=out}
-C {lab_pin.sym} 1300 210 0 0 {name=l44 lab=filt}
-T {20 kohm, second ripple pole} 1330 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 180 0 0 {name=R4 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 150 0 0 {name=l45 lab=out}
+C {lab_pin.sym} 1300 210 0 0 {name=l46 lab=filt}
+T {5 kohm, second ripple pole with the hold capacitor} 1330 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 360 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 330 0 0 {name=l45 lab=filt}
-C {lab_pin.sym} 1300 390 0 0 {name=l46 lab=vss}
+C {lab_pin.sym} 1300 330 0 0 {name=l47 lab=filt}
+C {lab_pin.sym} 1300 390 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -30 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 1580 30 0 0 {name=l48 lab=track_a_b}
-C {ipin.sym} 1540 0 0 0 {name=p49 lab=track_a}
-C {lab_pin.sym} 1580 0 0 0 {name=l50 lab=vdd}
+C {lab_pin.sym} 1580 -30 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1580 30 0 0 {name=l50 lab=track_a_b}
+C {ipin.sym} 1540 0 0 0 {name=p51 lab=track_a}
+C {lab_pin.sym} 1580 0 0 0 {name=l52 lab=vdd}
 T {gate of the pmos half} 1600 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 180 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 150 0 0 {name=l51 lab=track_a_b}
-C {lab_pin.sym} 1580 210 0 0 {name=l52 lab=vss}
-C {lab_pin.sym} 1540 180 0 0 {name=l53 lab=track_a}
-C {lab_pin.sym} 1580 180 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 -30 0 0 {name=l55 lab=filt}
-C {opin.sym} 1840 30 0 0 {name=p56 lab=hold_a}
-C {lab_pin.sym} 1800 0 0 0 {name=l57 lab=track_a}
-C {lab_pin.sym} 1840 0 0 0 {name=l58 lab=vss}
-T {transmission gate, out spans 0.5 to 1.1 V} 1860 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 180 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 150 0 0 {name=l59 lab=filt}
-C {lab_pin.sym} 1840 210 0 0 {name=l60 lab=hold_a}
-C {lab_pin.sym} 1800 180 0 0 {name=l61 lab=track_a_b}
-C {lab_pin.sym} 1840 180 0 0 {name=l62 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C4 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 -30 0 0 {name=l63 lab=hold_a}
-C {lab_pin.sym} 2080 30 0 0 {name=l64 lab=vss}
-T {150 fF, matched to c5} 2110 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 180 0 0 {name=M13 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 150 0 0 {name=l65 lab=hold_a}
-C {lab_pin.sym} 2100 210 0 0 {name=l66 lab=vss}
-C {lab_pin.sym} 2060 180 0 0 {name=l67 lab=en_b}
-C {lab_pin.sym} 2100 180 0 0 {name=l68 lab=vss}
-T {long, low leakage while holding} 2120 170 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 150 0 0 {name=l53 lab=track_a_b}
+C {lab_pin.sym} 1580 210 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 1540 180 0 0 {name=l55 lab=track_a}
+C {lab_pin.sym} 1580 180 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 -30 0 0 {name=l57 lab=filt}
+C {opin.sym} 1840 30 0 0 {name=p58 lab=hold_a}
+C {lab_pin.sym} 1800 0 0 0 {name=l59 lab=track_a}
+C {lab_pin.sym} 1840 0 0 0 {name=l60 lab=vss}
+T {transmission gate, out spans 0.4 to 1.2 V} 1860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 180 0 0 {name=M12 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 150 0 0 {name=l61 lab=filt}
+C {lab_pin.sym} 1840 210 0 0 {name=l62 lab=hold_a}
+C {lab_pin.sym} 1800 180 0 0 {name=l63 lab=track_a_b}
+C {lab_pin.sym} 1840 180 0 0 {name=l64 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 -30 0 0 {name=l65 lab=hold_a}
+C {lab_pin.sym} 2080 30 0 0 {name=l66 lab=vss}
+T {0.6 pF, twice the comparator's input in evaluation} 2110 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 360 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 330 0 0 {name=l69 lab=vdd}
-C {lab_pin.sym} 1580 390 0 0 {name=l70 lab=track_b_b}
-C {ipin.sym} 1540 360 0 0 {name=p71 lab=track_b}
-C {lab_pin.sym} 1580 360 0 0 {name=l72 lab=vdd}
+C {lab_pin.sym} 1580 330 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1580 390 0 0 {name=l68 lab=track_b_b}
+C {ipin.sym} 1540 360 0 0 {name=p69 lab=track_b}
+C {lab_pin.sym} 1580 360 0 0 {name=l70 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 540 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 510 0 0 {name=l73 lab=track_b_b}
-C {lab_pin.sym} 1580 570 0 0 {name=l74 lab=vss}
-C {lab_pin.sym} 1540 540 0 0 {name=l75 lab=track_b}
-C {lab_pin.sym} 1580 540 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 360 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 330 0 0 {name=l77 lab=filt}
-C {opin.sym} 1840 390 0 0 {name=p78 lab=hold_b}
-C {lab_pin.sym} 1800 360 0 0 {name=l79 lab=track_b}
-C {lab_pin.sym} 1840 360 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 540 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 510 0 0 {name=l81 lab=filt}
-C {lab_pin.sym} 1840 570 0 0 {name=l82 lab=hold_b}
-C {lab_pin.sym} 1800 540 0 0 {name=l83 lab=track_b_b}
-C {lab_pin.sym} 1840 540 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2080 360 0 0 {name=C5 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 330 0 0 {name=l85 lab=hold_b}
-C {lab_pin.sym} 2080 390 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 540 0 0 {name=M18 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2100 510 0 0 {name=l87 lab=hold_b}
-C {lab_pin.sym} 2100 570 0 0 {name=l88 lab=vss}
-C {lab_pin.sym} 2060 540 0 0 {name=l89 lab=en_b}
-C {lab_pin.sym} 2100 540 0 0 {name=l90 lab=vss}
+C {lab_pin.sym} 1580 510 0 0 {name=l71 lab=track_b_b}
+C {lab_pin.sym} 1580 570 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 1540 540 0 0 {name=l73 lab=track_b}
+C {lab_pin.sym} 1580 540 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 360 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 330 0 0 {name=l75 lab=filt}
+C {opin.sym} 1840 390 0 0 {name=p76 lab=hold_b}
+C {lab_pin.sym} 1800 360 0 0 {name=l77 lab=track_b}
+C {lab_pin.sym} 1840 360 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 540 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1840 510 0 0 {name=l79 lab=filt}
+C {lab_pin.sym} 1840 570 0 0 {name=l80 lab=hold_b}
+C {lab_pin.sym} 1800 540 0 0 {name=l81 lab=track_b_b}
+C {lab_pin.sym} 1840 540 0 0 {name=l82 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2080 360 0 0 {name=C5 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 330 0 0 {name=l83 lab=hold_b}
+C {lab_pin.sym} 2080 390 0 0 {name=l84 lab=vss}
+T {no clamp on the hold nodes, which would leak the best level away during a search} 2080 720 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 520 720 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 690 0 0 {name=l91 lab=gate}
-C {lab_pin.sym} 520 750 0 0 {name=l92 lab=vss}
+C {lab_pin.sym} 520 690 0 0 {name=l85 lab=gate}
+C {lab_pin.sym} 520 750 0 0 {name=l86 lab=vss}
 T {estimated wire loads} 550 710 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 780 720 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 690 0 0 {name=l93 lab=out}
-C {lab_pin.sym} 780 750 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 780 690 0 0 {name=l87 lab=out}
+C {lab_pin.sym} 780 750 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1040 720 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 690 0 0 {name=l95 lab=filt}
-C {lab_pin.sym} 1040 750 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 1040 690 0 0 {name=l89 lab=filt}
+C {lab_pin.sym} 1040 750 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 720 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 690 0 0 {name=l97 lab=hold_a}
-C {lab_pin.sym} 1300 750 0 0 {name=l98 lab=vss}
+C {lab_pin.sym} 1300 690 0 0 {name=l91 lab=hold_a}
+C {lab_pin.sym} 1300 750 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1560 720 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 690 0 0 {name=l99 lab=hold_b}
-C {lab_pin.sym} 1560 750 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 1560 690 0 0 {name=l93 lab=hold_b}
+C {lab_pin.sym} 1560 750 0 0 {name=l94 lab=vss}
 T {typed out by cells/gen/detector.py} -300 -200 0 0 0.2 0.2 {}

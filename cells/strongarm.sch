@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 540 0 0 {name=M1 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 510 0 0 {name=l1 lab=drain_p}
 C {lab_pin.sym} 20 570 0 0 {name=l2 lab=tail}
 C {ipin.sym} -20 540 0 0 {name=p3 lab=in_p}
 C {iopin.sym} 20 540 0 0 {name=p4 lab=vss}
-T {16 um2 for offset} 40 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 540 0 0 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {64 um2, 0.7 mV offset for the pair} 40 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 540 0 0 {name=M2 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 510 0 0 {name=l5 lab=drain_n}
 C {lab_pin.sym} 280 570 0 0 {name=l6 lab=tail}
 C {ipin.sym} 240 540 0 0 {name=p7 lab=in_n}
@@ -21,44 +21,44 @@ C {lab_pin.sym} 540 750 0 0 {name=l10 lab=vss}
 C {ipin.sym} 500 720 0 0 {name=p11 lab=clk}
 C {lab_pin.sym} 540 720 0 0 {name=l12 lab=vss}
 T {weak tail, low overdrive, more gain before the latch fires} 560 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l13 lab=latch_p}
 C {lab_pin.sym} 20 390 0 0 {name=l14 lab=drain_p}
 C {lab_pin.sym} -20 360 0 0 {name=l15 lab=latch_n}
 C {lab_pin.sym} 20 360 0 0 {name=l16 lab=vss}
-T {cross-coupled pairs, 4 um2 so their offset stays small} 40 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 360 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cross-coupled pairs, 8 um2 so their offset stays small} 40 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 360 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 330 0 0 {name=l17 lab=latch_n}
 C {lab_pin.sym} 280 390 0 0 {name=l18 lab=drain_n}
 C {lab_pin.sym} 240 360 0 0 {name=l19 lab=latch_p}
 C {lab_pin.sym} 280 360 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M6 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 180 0 0 {name=M6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {iopin.sym} 20 150 0 0 {name=p21 lab=vdd}
 C {lab_pin.sym} 20 210 0 0 {name=l22 lab=latch_p}
 C {lab_pin.sym} -20 180 0 0 {name=l23 lab=latch_n}
 C {lab_pin.sym} 20 180 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=M7 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 150 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 280 210 0 0 {name=l26 lab=latch_n}
 C {lab_pin.sym} 240 180 0 0 {name=l27 lab=latch_p}
 C {lab_pin.sym} 280 180 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 540 30 0 0 {name=l30 lab=latch_p}
 C {lab_pin.sym} 500 0 0 0 {name=l31 lab=clk}
 C {lab_pin.sym} 540 0 0 0 {name=l32 lab=vdd}
-T {precharge while clk is low} 560 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {precharge while clk is low, long so their release is matched} 560 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 0 0 0 {name=M9 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 800 30 0 0 {name=l34 lab=latch_n}
 C {lab_pin.sym} 760 0 0 0 {name=l35 lab=clk}
 C {lab_pin.sym} 800 0 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=M10 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 150 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 540 210 0 0 {name=l38 lab=drain_p}
 C {lab_pin.sym} 500 180 0 0 {name=l39 lab=clk}
 C {lab_pin.sym} 540 180 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 180 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 180 0 0 {name=M11 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 150 0 0 {name=l41 lab=vdd}
 C {lab_pin.sym} 800 210 0 0 {name=l42 lab=drain_n}
 C {lab_pin.sym} 760 180 0 0 {name=l43 lab=clk}

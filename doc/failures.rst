@@ -78,4 +78,10 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
      - A step limit of 1 ns in the bench. It now runs at ``ff_hot_low``, tt and ``ss_cold`` and reads code 5 (``signoff sim benches/crossings.toml logic_smoke --corner ff_hot_low,tt,ss_cold --samples 0``, 2026-12-24).
    * - ``resolve`` made 2 wrong decisions without mismatch at ``ff_hot_low`` and ``ff_wcs_hot`` (``make crossings``, before the detector was resized)
      - The detector step fell to 3.2 mV, because its bias and range were sized at tt only.
-     - See the detector entries below.
+     - The detector was sized again for the level range of the four bands' tones (next entries).
+   * - The held level drooped 9.6 mV in 200 ns at ``ff_hot`` against a 3% step of about 13 mV, and 7 of 8 samples decided wrong (``resolve`` at ``ff_hot``, first cut)
+     - Each hold node kept a clamp device gated by the enable during the search, beside the leakage of its transmission gate, on a hold capacitor of 150 fF.
+     - No clamp on the hold nodes and hold capacitors of 0.6 pF, twice the comparator's input. The droop of a level held through seven later codes is 0.8 to 2.0 mV at ``ff_hot`` against steps of 10.8 to 14.3 mV (``signoff sim signoff/phoqlna.toml resolve --corner ff_hot --samples 8``, 2026-12-24).
+   * - One trim tone of -26 dBm left 2.6 dB of backoff at ``ss_cold`` band 0 (``p1db``, first cut)
+     - Band 0 has about 4 dB more gain than band 3, and the tone was set for band 1.
+     - One level for each band (-28.5, -25.5, -25 and -24 dBm), held in one include that the trim, p1db and resolve benches read. The worst backoff at band 0 is now 8.3 dB at ``ss_cold`` (``signoff sim signoff/phoqlna.toml p1db --corner ss_cold,ss_hot,tt,ff_hot --at band=0``, 2026-12-24).

@@ -5,21 +5,21 @@ X = lambda c: c * 260
 Y = lambda r: r * 180
 
 # input pair and tail
-s.mos("nmos", "M1", X(0), Y(3), "drain_p", "in_p", "tail", "vss", "16u", "1u", ng=4, why="16 um2 for offset")
-s.mos("nmos", "M2", X(1), Y(3), "drain_n", "in_n", "tail", "vss", "16u", "1u", ng=4)
+s.mos("nmos", "M1", X(0), Y(3), "drain_p", "in_p", "tail", "vss", "32u", "2u", ng=8, why="64 um2, 0.7 mV offset for the pair")
+s.mos("nmos", "M2", X(1), Y(3), "drain_n", "in_n", "tail", "vss", "32u", "2u", ng=8)
 s.mos("nmos", "M3", X(2), Y(4), "tail", "clk", "vss", "vss", "0.5u", "0.5u", why="weak tail, low overdrive, more gain before the latch fires")
 
 # regenerative pairs
-s.mos("nmos", "M4", X(0), Y(2), "latch_p", "latch_n", "drain_p", "vss", "4u", "1u", why="cross-coupled pairs, 4 um2 so their offset stays small")
-s.mos("nmos", "M5", X(1), Y(2), "latch_n", "latch_p", "drain_n", "vss", "4u", "1u")
-s.mos("pmos", "M6", X(0), Y(1), "latch_p", "latch_n", "vdd", "vdd", "4u", "1u")
-s.mos("pmos", "M7", X(1), Y(1), "latch_n", "latch_p", "vdd", "vdd", "4u", "1u")
+s.mos("nmos", "M4", X(0), Y(2), "latch_p", "latch_n", "drain_p", "vss", "8u", "1u", why="cross-coupled pairs, 8 um2 so their offset stays small")
+s.mos("nmos", "M5", X(1), Y(2), "latch_n", "latch_p", "drain_n", "vss", "8u", "1u")
+s.mos("pmos", "M6", X(0), Y(1), "latch_p", "latch_n", "vdd", "vdd", "8u", "1u")
+s.mos("pmos", "M7", X(1), Y(1), "latch_n", "latch_p", "vdd", "vdd", "8u", "1u")
 
 # reset
-s.mos("pmos", "M8", X(2), Y(0), "latch_p", "clk", "vdd", "vdd", "1u", "0.13u", why="precharge while clk is low")
-s.mos("pmos", "M9", X(3), Y(0), "latch_n", "clk", "vdd", "vdd", "1u", "0.13u")
-s.mos("pmos", "M10", X(2), Y(1), "drain_p", "clk", "vdd", "vdd", "1u", "0.13u")
-s.mos("pmos", "M11", X(3), Y(1), "drain_n", "clk", "vdd", "vdd", "1u", "0.13u")
+s.mos("pmos", "M8", X(2), Y(0), "latch_p", "clk", "vdd", "vdd", "2u", "0.5u", why="precharge while clk is low, long so their release is matched")
+s.mos("pmos", "M9", X(3), Y(0), "latch_n", "clk", "vdd", "vdd", "2u", "0.5u")
+s.mos("pmos", "M10", X(2), Y(1), "drain_p", "clk", "vdd", "vdd", "2u", "0.5u")
+s.mos("pmos", "M11", X(3), Y(1), "drain_n", "clk", "vdd", "vdd", "2u", "0.5u")
 s.mos("pmos", "M12", X(3), Y(3), "tail", "clk", "vdd", "vdd", "1u", "0.13u",
       why="tail precharged so the pair is off and the held levels return after every strobe")
 

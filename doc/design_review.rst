@@ -104,7 +104,7 @@ The first cut was read device by device, its sign-off was rerun on a clean clone
      - At ``ff_hot`` the held level droops 9.6 mV in 200 ns against a 3% step of about 13 mV, so 7 of 8 samples decide wrong. A search holds code 0's level for seven codes (1.4 us), and the hold nodes kept their clamp devices during the search.
      - serious
      - Nothing but the track gates touches a hold node during a search, and the droop over 1.4 us at ``ff_hot`` stays below a fifth of the step.
-     - ``resolve`` with a long-hold case and its droop printed, 8 samples at every corner.
+     - ``resolve`` with a long-hold case and its droop printed, 8 samples at every corner. The droop is at most 2.7 mV over 1.4 us.
    * - C2
      - With 0.10 to 0.15 pF more at ``lg`` from the drawn bank, band 0 sits at code 0 at ``ss_hot`` with S11 of -10.6 dB, or 4.1% low.
      - serious
@@ -172,4 +172,4 @@ Review of the revised plan
      - A pure square law within 0.6 V allows about 4.8 dB of level spread for one tone.
      - moderate
      - The spread of each band's tone over the corners is taken from the gain over corners, and the detector is sized for both ends.
-     - ``resolve`` at both ends of each corner's level range.
+     - ``resolve`` at both ends of each corner's level range. The high end still misreads at ``ss_cold``, so the row stands on the pending list.

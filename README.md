@@ -55,7 +55,7 @@ The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/
 | resolve, 8 samples | 0 wrong decisions | 0 | 1 or 2 in every sample at ss_cold | extracted core | pending |
 | core_hr3 (core alone) | at least 25 dB | | 32.4 dB (ff_cold, band 3) | extracted core | met |
 
-The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The rows of the model, the logic bench and the flow are not built yet, and the trim rows are read from the same run's log (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
+The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The trim rows (trim_centre, trim_rx_gain) and the planted faults are not in the table, because that run had not reached them when this page was written. The rows of the model, the logic bench and the flow are not built yet (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Use
 

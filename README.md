@@ -53,9 +53,12 @@ The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/
 | fine step | at most 2% | 1.79 to 1.85% | 1.91% (ss_cold, band 0) | extracted core | met |
 | trim tone backoff | at least 6 dB | 10.9 to 11.3 dB | 8.0 dB (ss_cold, band 3) | extracted core | met |
 | resolve, 8 samples | 0 wrong decisions | 0 | 1 or 2 in every sample at ss_cold | extracted core | pending |
+| centre after the on-chip trim, 830 MHz | at most 3% | 1.05% (code 3) | 1.39% (ss, code 1) | extracted core | met |
+| centre at the reset code (stretch) | none | 0.76% | 4.06% | extracted core | printed |
+| receive gain after trim | at least 10 dB at tt | 17.6 dB | | extracted core | met |
 | core_hr3 (core alone) | at least 25 dB | | 32.4 dB (ff_cold, band 3) | extracted core | met |
 
-The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The trim rows (trim_centre, trim_rx_gain) and the planted faults are not in the table, because that run had not reached them when this page was written. The rows of the model, the logic bench and the flow are not built yet (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
+The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The planted faults are not in the table, because that run had not finished them when this page was written. That run ended its spec group in 72 minutes, failing only rows that now stand on the pending list. The rows of the model, the logic bench and the flow are not built yet (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Use
 

@@ -26,7 +26,7 @@ vprobe_n probe_n 0 dc 0.79
 xprobe probe_p probe_n vdd probe_out vdd 0 strongarm
 
 * control as the search logic drives it, through kit buffers with 100 ps edges
-ven en_drive 0 pwl(0 {en_idle*vdd} 10n {en_idle*vdd} 10.1n {vdd})
+ven en_drive 0 pwl(0 {en_idle*vdd} 10n {en_idle*vdd} 10.1n {vdd} 4400n {vdd} 4400.1n 0)
 vtrack_a track_a_drive 0 pwl(0 0 200n 0 200.1n {vdd} 2600n {vdd} 2600.1n 0
 + 3000n 0 3000.1n {vdd} 3160n {vdd} 3160.1n 0 3200n 0 3200.1n {vdd} 3360n {vdd} 3360.1n 0
 + 3400n 0 3400.1n {vdd} 3560n {vdd} 3560.1n 0 3600n 0 3600.1n {vdd} 3760n {vdd} 3760.1n 0
@@ -42,10 +42,11 @@ xclock cmp_clk clock_drive vdd 0 sg13g2_buf_4
 .control
 set num_threads=1
 save v(hold_a) v(hold_b) v(cmp_out) v(cmp_clk) i(vdetector)
-tran 100p 4400n 0 100p
+tran 100p 4500n 0 100p
 
-* receive mode: tone present, detector disabled
-meas tran receive_current avg i(vdetector) from=2n to=9n
+* receive mode: tone present, detector disabled again after the search, because the
+* operating point leaves the comparator's output latch between its two states
+meas tran receive_current avg i(vdetector) from=4450n to=4495n
 let receive_na = -1e9*receive_current
 echo "receive_na = $&receive_na"
 meas tran trim_current avg i(vdetector) from=300n to=340n

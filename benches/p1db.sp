@@ -11,6 +11,9 @@ rtone_level tone_level 0 1meg
 .param first_dbm=-36
 btone tone 0 v={sqrt(0.4*pow(10, first_dbm/10))}*pow(10, 0.15*min(floor(time*f0/24), 9))*sin(2*3.14159265*f0*time)
 
+* half the run time of the project's reltol of 1e-4, for a compression point 0.15 dB lower at tt band 1
+.option reltol=1e-3
+
 .include include/code_search.sp
 .control
 let period = 1/$target_hz
@@ -58,6 +61,7 @@ if found = 0
   let p1db_dbm = -9
 end
 let backoff_db = p1db_dbm - $tone_dbm
+echo "tone_dbm = $tone_dbm"
 echo "p1db_dbm = $&p1db_dbm"
 echo "backoff_db = $&backoff_db"
 .endc

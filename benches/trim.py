@@ -1,8 +1,8 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
+
+import ngspice_deck
 
 RESET_CODE = 4
 PERIOD = 1 / 830e6
@@ -10,21 +10,11 @@ FOLDER = Path(os.environ["SIGNOFF_DIR"])
 
 
 def simulate(name, lines):
-    deck = FOLDER / f"{name}.sp"
-    deck.write_text("\n".join([f"trim bench, {name}", *lines, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log = deck.with_suffix(".log")
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?m)^(Error|ERROR)|Timestep too small|simulation\(s\) aborted", done.stdout):
-        sys.exit(f"trim bench: ngspice failed in {name}, see {log}")
-    return done.stdout
+    return ngspice_deck.simulate(FOLDER, "trim", name, lines)
 
 
 def value(text, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
-    if not found:
-        sys.exit(f"trim bench: no {name} in the log")
-    return float(found[-1])
+    return ngspice_deck.value(text, name, "trim")
 
 
 root = Path.cwd()

@@ -85,3 +85,12 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - One trim tone of -26 dBm left 2.6 dB of backoff at ``ss_cold`` band 0 (``p1db``, first cut)
      - Band 0 has about 4 dB more gain than band 3, and the tone was set for band 1.
      - One level for each band (-28.5, -25.5, -25 and -24 dBm), held in one include that the trim, p1db and resolve benches read. The worst backoff at band 0 is now 8.3 dB at ``ss_cold`` (``signoff sim signoff/phoqlna.toml p1db --corner ss_cold,ss_hot,tt,ff_hot --at band=0``, 2026-12-24).
+   * - ``resolve`` made 1 wrong decision in each of the 8 samples at ``ss_cold`` (2 in sample 8), where the 3% step at the high end of the level range read -1 to -18 mV (CI run of 2026-12-24, before the switches were widened)
+     - At 1.08 V and -40 C the held levels (0.53 to 0.69 V) sit in the middle of the supply, where neither half of a 1 um / 2 um transmission gate is above threshold. The hold node then settles over microseconds, and a level approached from above ends higher than one approached from below.
+     - Transmission gates of 2 um / 4 um. With the detector alone, 4 um / 8 um and 8 um / 16 um change the held levels by less than 2 mV, so the gate no longer limits the track. ``resolve`` at ``ss_cold`` now decides every case right, with 3% steps of 12.7 to 19.1 mV (``signoff sim signoff/phoqlna.toml resolve --corner ss_cold --samples 2``, 2026-12-24).
+   * - ``resolve`` took 5 to 12 minutes a run on the whole chain, 20300 s of the CI's 32000 s of simulation (CI run of 2026-12-24)
+     - 32 operating points, each after a ``reset``, and a 2.4 us transient at 100 ps through the high-Q loop and the extracted core.
+     - The levels come from the whole chain by ``alter`` of the pin drivers (no ``reset``), and the transient starts at the stage's output, the stage as its Thevenin source behind its own load device. A run takes about 55 s. On the same 2 samples at ``ss_cold`` the whole-chain transient read steps of 9.4 to 12.1 mV and the new bench 13.1 to 15.7 mV, both with every decision right, so the new bench reads the steps about 3 mV larger than the chain does.
+   * - The trim, p1db and rf benches spent most of their time in the extracted core's transistors (CI run of 2026-12-24)
+     - Magic writes each finger as its own device, so the core carried 320 transistors where its schematic has 36.
+     - ``tools/merge_fingers.py`` joins equal parallel fingers into one instance with ``m``, keeping every capacitor, and the models configuration simulates that netlist. The source-frame gain at band 1 agrees with the unjoined extraction within 1e-5 at every code, and ``p1db`` at tt band 1 runs in 36 s instead of 77 s.

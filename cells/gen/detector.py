@@ -14,7 +14,7 @@ s.mos("pmos", "M3", X(1), Y(0), "rep_top", "en_b", "vdd", "vdd", "1u", "0.13u", 
 s.res("R1", X(1) + 20, Y(1), "rep_top", "vb", "0.5u", "540u", why="3 uA at tt, tracks r3")
 s.mos("nmos", "M4", X(1), Y(2), "vb", "vb", "vss", "vss", "8u", "0.13u", why="replica of m5, 2:3")
 s.mos("nmos", "M6", X(1), Y(3), "vb", "en_b", "vss", "vss", "0.5u", "0.13u", why="grounds the bias when off")
-s.cap("C11", X(2), Y(3), "vb", "vss", "20u", "20u", why="keeps the tone that leaks through r2 off the replica")
+s.cap("C11", X(2), Y(3), "vb", "vss", "10u", "10u", why="keeps the tone that leaks through r2 off the replica, small so vb is up in 50 ns")
 
 # coupling and rectifier
 s.cap("C1", X(2), Y(0), "rf_out", "gate", "20u", "20u", why="0.6 pF, 0.95 of the tone reaches the gate")
@@ -31,15 +31,15 @@ s.cap("C3", X(5), Y(2), "filt", "vss", "8u", "8u")
 # sample a
 s.mos("pmos", "M9", X(6), Y(0), "track_a_b", "track_a", "vdd", "vdd", "1u", "0.13u", why="gate of the pmos half")
 s.mos("nmos", "M10", X(6), Y(1), "track_a_b", "track_a", "vss", "vss", "0.5u", "0.13u")
-s.mos("nmos", "M11", X(7), Y(0), "filt", "track_a", "hold_a", "vss", "1u", "0.13u", why="transmission gate, out spans 0.4 to 1.2 V")
-s.mos("pmos", "M12", X(7), Y(1), "hold_a", "track_a_b", "filt", "vdd", "2u", "0.13u")
+s.mos("nmos", "M11", X(7), Y(0), "filt", "track_a", "hold_a", "vss", "2u", "0.13u", why="transmission gate, wide for the middle of a 1.08 V supply at -40 C")
+s.mos("pmos", "M12", X(7), Y(1), "hold_a", "track_a_b", "filt", "vdd", "4u", "0.13u")
 s.cap("C4", X(8), Y(0), "hold_a", "vss", "20u", "20u", why="0.6 pF, twice the comparator's input in evaluation")
 
 # sample b
 s.mos("pmos", "M14", X(6), Y(2), "track_b_b", "track_b", "vdd", "vdd", "1u", "0.13u")
 s.mos("nmos", "M15", X(6), Y(3), "track_b_b", "track_b", "vss", "vss", "0.5u", "0.13u")
-s.mos("nmos", "M16", X(7), Y(2), "filt", "track_b", "hold_b", "vss", "1u", "0.13u")
-s.mos("pmos", "M17", X(7), Y(3), "hold_b", "track_b_b", "filt", "vdd", "2u", "0.13u")
+s.mos("nmos", "M16", X(7), Y(2), "filt", "track_b", "hold_b", "vss", "2u", "0.13u")
+s.mos("pmos", "M17", X(7), Y(3), "hold_b", "track_b_b", "filt", "vdd", "4u", "0.13u")
 s.cap("C5", X(8), Y(2), "hold_b", "vss", "20u", "20u")
 s.note(X(8), Y(4), "no clamp on the hold nodes, which would leak the best level away during a search")
 

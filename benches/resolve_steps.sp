@@ -1,15 +1,7 @@
-resolve bench: detector and comparator decisions on 3% level steps through the whole chain
-* the tone enters at band 1, code 4, scaled at the source so that rf_out carries first the
-* highest and then the lowest level that the four bands' trim tones give at this corner
-.include ../spice/rx.sp
-.include include/rx_fixture.sp
-.include include/trim_tone.sp
-
-* three times faster than the project's reltol of 1e-4, and the decisions read here are mV apart
-.option reltol=1e-3
-
-* emf amplitudes of the two ends, set by the control section
-.param high_emf=0.03 low_emf=0.02
+* follower, detector and comparator as the macro connects them, at the rf_out levels that the
+* levels deck found; the stage is its thevenin source, the tone behind the stage's own load device
+.param f0=830e6 high_emf={level_high} low_emf={level_low}
+vsupply vdd 0 {vdd}
 
 * codes of 200 ns from 210 ns, after the logic's 200 ns of detector settling
 * high end: 0 b 1.00, 1 a 1.03 (a wins), 2 b 1.0609 (b wins)
@@ -21,13 +13,17 @@ vlevel level 0 pwl(0 {high_emf} 410n {high_emf} 411n {1.03*high_emf} 610n {1.03*
 + 1611n {0.9*low_emf} 1810n {0.9*low_emf} 1811n {0.95*low_emf} 2010n {0.95*low_emf} 2011n {0.97*low_emf}
 + 2210n {0.97*low_emf} 2211n {1.03*low_emf})
 rlevel level 0 1meg
-btone tone 0 v=v(level)*sin(2*pi*{f0}*time)
+btone emf 0 v={vdd}+v(level)*sin(2*pi*{f0}*time)
+xload emf stage_out 0 rppd w=10u l=1.7u m=1 b=0
+iref vdd iref 100u
+xbias iref 0 bias
+xfollower stage_out iref rf_out vdd 0 follower
+cmixer rf_out 0 0.5p
 
-* the four trim tones, read back by the control section
-vtone_dbm0 tone_dbm0 0 {tone_band0}
-vtone_dbm1 tone_dbm1 0 {tone_band1}
-vtone_dbm2 tone_dbm2 0 {tone_band2}
-vtone_dbm3 tone_dbm3 0 {tone_band3}
+* a larger tone pulls a held level lower, so hold_b on the plus input reads a as the higher level
+xdetector rf_out det_en track_a track_b hold_a hold_b vdd 0 detector
+xcomparator hold_b hold_a cmp_clk cmp_out vdd 0 strongarm
+xlogic_in cmp_logic cmp_out vdd 0 sg13g2_buf_1
 
 * control as the search logic drives it, through kit buffers with 100 ps edges
 ven en_drive 0 pwl(0 0 10n 0 10.1n {vdd})
@@ -43,77 +39,20 @@ xen det_en en_drive vdd 0 sg13g2_buf_1
 xtrack_a track_a track_a_drive vdd 0 sg13g2_buf_1
 xtrack_b track_b track_b_drive vdd 0 sg13g2_buf_1
 xclock cmp_clk clock_drive vdd 0 sg13g2_buf_4
-xlogic_in cmp_logic cmp_out vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
 
-* the four trim tones as emf amplitudes
-op
-let emf = sqrt(0.4*10^(v(tone_dbm0)/10))
-set emf0 = "$&emf"
-let emf = sqrt(0.4*10^(v(tone_dbm1)/10))
-set emf1 = "$&emf"
-let emf = sqrt(0.4*10^(v(tone_dbm2)/10))
-set emf2 = "$&emf"
-let emf = sqrt(0.4*10^(v(tone_dbm3)/10))
-set emf3 = "$&emf"
-
-* each band's tone at rf_out at its strongest code, as the search would find it at this corner
-set level_high = 0
-set level_low = 10
-set gain_14 = 1
-foreach band 0 1 2 3
-  set best = 0
-  foreach code 0 1 2 3 4 5 6 7
-    alterparam band=$band
-    alterparam code=$code
-    reset
-    let hz = 1070e6*($band eq 0) + 830e6*($band eq 1) + 710e6*($band eq 2) + 640e6*($band eq 3)
-    set hz = "$&hz"
-    ac lin 1 $hz $hz
-    let gain = mag(v(rf_out))
-    set gain = "$&gain"
-    if $gain > $best
-      set best = "$gain"
-    end
-    if $band = 1
-      if $code = 4
-        set gain_14 = "$gain"
-      end
-    end
-  end
-  let level = $best*($emf0*($band eq 0) + $emf1*($band eq 1) + $emf2*($band eq 2) + $emf3*($band eq 3))
-  set level = "$&level"
-  if $level > $level_high
-    set level_high = "$level"
-  end
-  if $level < $level_low
-    set level_low = "$level"
-  end
-end
-let level_high_mv = 1e3*$level_high
-let level_low_mv = 1e3*$level_low
-echo "level_high_mv = $&level_high_mv"
-echo "level_low_mv = $&level_low_mv"
-
-* the same levels at rf_out from band 1 at code 4; a first transient at the high level
-* corrects the amplitude for the loop detuning that the time step causes
-let high = $level_high/$gain_14
-set high = "$&high"
-alterparam band=1
-alterparam code=4
-alterparam high_emf=$high
-reset
+* a first transient at the high level scales the emf for the follower's gain
 save v(rf_out)
-tran 100p 200n 0 100p
-meas tran first_pp pp v(rf_out) from=120n to=200n
-let high = 2*$high*$level_high/first_pp
+tran 100p 100n 0 100p
+meas tran first_pp pp v(rf_out) from=60n to=100n
+let high = 2*$level_high*$level_high/first_pp
 let low = high*$level_low/$level_high
 alterparam high_emf=$&high
 alterparam low_emf=$&low
 reset
-save v(xrx.hold_a) v(xrx.hold_b) v(cmp_out) v(rf_out)
+save v(hold_a) v(hold_b) v(cmp_out) v(rf_out)
 tran 100p 2410n 0 100p
 
 * rf_out as the detector sees it, code 0 and code 3
@@ -125,7 +64,7 @@ echo "rf_high_mv = $&rf_high_mv"
 echo "rf_low_mv = $&rf_low_mv"
 
 * comparator input, in_p minus in_n, just before each strobe, and cmp_out as the logic reads it
-let input = v(xrx.hold_b) - v(xrx.hold_a)
+let input = v(hold_b) - v(hold_a)
 let expect = 0*vector(11)
 let expect[1] = 1
 let expect[10] = 1
@@ -149,19 +88,18 @@ echo "wrong_decisions = $&wrong_decisions"
 echo "cmp_margin_mv = $&cmp_margin_mv"
 
 * 3% steps at both ends, as held just before the strobe
-meas tran a_high find v(xrx.hold_a) at=788n
-meas tran b_high find v(xrx.hold_b) at=788n
-meas tran a_low find v(xrx.hold_a) at=1188n
-meas tran b_low find v(xrx.hold_b) at=1188n
+meas tran a_high find v(hold_a) at=788n
+meas tran b_high find v(hold_b) at=788n
+meas tran a_low find v(hold_a) at=1188n
+meas tran b_low find v(hold_b) at=1188n
 let step_high_mv = 1e3*(a_high - b_high)
 let step_low_mv = 1e3*(a_low - b_low)
 echo "step_high_mv = $&step_high_mv"
 echo "step_low_mv = $&step_low_mv"
 
 * level held on b from the end of its track in code 3 to the last strobe, 1.42 us later
-meas tran held_first find v(xrx.hold_b) at=975n
-meas tran held_last find v(xrx.hold_b) at=2388n
+meas tran held_first find v(hold_b) at=975n
+meas tran held_last find v(hold_b) at=2388n
 let hold_droop_mv = 1e3*abs(held_last - held_first)
 echo "hold_droop_mv = $&hold_droop_mv"
 .endc
-.end

@@ -22,5 +22,7 @@ steps = ngspice_deck.simulate(FOLDER, "resolve", "steps", header + [
 ])
 print(f"level_high_mv = {1e3 * high}")
 print(f"level_low_mv = {1e3 * low}")
-for name in FIGURES:
-    print(f"{name} = {ngspice_deck.value(steps, name, 'resolve')}")
+figures = {name: ngspice_deck.value(steps, name, "resolve") for name in FIGURES}
+for name, figure in figures.items():
+    print(f"{name} = {figure}")
+print(f"det_step_mv = {min(figures['step_high_mv'], figures['step_low_mv'])}")

@@ -52,13 +52,13 @@ The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/
 | fine span | at least 14% | 12.4% | 11.8% (ff_hot, band 0) | extracted core | pending |
 | fine step | at most 2% | 1.79 to 1.85% | 1.91% (ss_cold, band 0) | extracted core | met |
 | trim tone backoff | at least 6 dB | 10.9 to 11.3 dB | 8.0 dB (ss_cold, band 3) | extracted core | met |
-| resolve, 8 samples | 0 wrong decisions | 0 | 1 or 2 in every sample at ss_cold | extracted core | pending |
+| resolve, 8 samples | 0 wrong decisions | 0 | 1 or 2 in every sample at ss_cold before the switches were widened; 0 after, in 2 samples each at ss_cold and ff_hot (`signoff sim signoff/phoqlna.toml resolve --corner ss_cold` and `--corner ff_hot`, `--samples 2`, 2026-12-24) | schematic detector behind the extracted chain's levels | not yet run in CI |
 | centre after the on-chip trim, 830 MHz | at most 3% | 1.05% (code 3) | 1.39% (ss, code 1) | extracted core | met |
 | centre at the reset code (stretch) | none | 0.76% | 4.06% | extracted core | printed |
 | receive gain after trim | at least 10 dB at tt | 17.6 dB | | extracted core | met |
 | core_hr3 (core alone) | at least 25 dB | | 32.4 dB (ff_cold, band 3) | extracted core | met |
 
-The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. Both planted faults (gate feed short, trim code left out of reset) were caught. That run took 4475 s and ended SIGNOFF FAIL on resolve at ss_cold, which now stands on the pending list with the rows not built yet; a clean-clone run of the present tree has not been made. The rows of the model, the logic bench and the flow are not built yet (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
+The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. Both planted faults (gate feed short, trim code left out of reset) were caught. That run took 4475 s and ended SIGNOFF FAIL on resolve at ss_cold. The detector's switches have since been widened, the resolve bench runs its transient from the stage's output, and the models configuration simulates the extracted core with equal fingers joined (tools/merge_fingers.py); a clean-clone run of the present tree has not been made. The rows of the model, the logic bench and the flow are not built yet (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Use
 

@@ -10,7 +10,6 @@ vtone_dbm0 tone_dbm0 0 {tone_band0}
 vtone_dbm1 tone_dbm1 0 {tone_band1}
 vtone_dbm2 tone_dbm2 0 {tone_band2}
 vtone_dbm3 tone_dbm3 0 {tone_band3}
-vcoil coil_value 0 {lcoil}
 
 .option noopiter
 .control
@@ -27,22 +26,16 @@ set emf2 = "$&emf"
 let emf = sqrt(0.4*10^(v(tone_dbm3)/10))
 set emf3 = "$&emf"
 
-* bands and codes by their pin drivers and the coil loss by hand, because an alter needs no
-* reset, which halves the run
+* codes by their pin drivers, because an alter needs no reset, which halves the run
 let supply = v(vdd)
 set supply = "$&supply"
-let coil = v(coil_value)
-set coil = "$&coil"
 set level_high = 0
 set level_low = 10
 foreach band 0 1 2 3
-  let bit = $band % 2
-  alter vband0 dc = $&bit*$supply
-  let bit = floor($band/2)
-  alter vband1 dc = $&bit*$supply
+  alterparam band=$band
+  reset
   let hz = 1070e6*($band eq 0) + 830e6*($band eq 1) + 710e6*($band eq 2) + 640e6*($band eq 3)
   set hz = "$&hz"
-  alter rcoil = 2*pi*$hz*$coil/30
   set best = 0
   foreach code 0 1 2 3 4 5 6 7
     let bit = $code % 2
@@ -58,6 +51,7 @@ foreach band 0 1 2 3
       set best = "$gain"
     end
   end
+  echo "band $band best $best"
   let level = $best*($emf0*($band eq 0) + $emf1*($band eq 1) + $emf2*($band eq 2) + $emf3*($band eq 3))
   set level = "$&level"
   if $level > $level_high

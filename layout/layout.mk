@@ -4,7 +4,7 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: layout lvs pex picture
 
-layout: build/layout/core.gds build/extracted/core_merged.spice
+layout: build/layout/core.gds
 
 # klayout exits 0 when a script stops through SystemExit, so the file itself is checked
 build/layout/core.gds: layout/core.py cells/gen/core_table.py
@@ -18,11 +18,6 @@ lvs: build/layout/core.gds cells/core.spice
 
 pex: build/layout/core.gds cells/core.spice
 	signoff extract $(CORE_CONFIG) core
-
-# the models configuration simulates the extraction with equal fingers joined, in about half the time
-build/extracted/core_merged.spice: build/layout/core.gds cells/core.spice tools/merge_fingers.py
-	signoff extract $(CORE_CONFIG) core
-	python3 tools/merge_fingers.py build/extracted/core.spice $@
 
 picture: doc/core_layout.png
 

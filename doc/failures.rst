@@ -91,6 +91,6 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - ``resolve`` took 5 to 12 minutes a run on the whole chain, 20300 s of the CI's 32000 s of simulation (CI run of 2026-12-24)
      - 32 operating points, each after a ``reset``, and a 2.4 us transient at 100 ps through the high-Q loop and the extracted core.
      - The levels come from the whole chain by ``alter`` of the pin drivers (no ``reset``), and the transient starts at the stage's output, the stage as its Thevenin source behind its own load device. A run takes about 55 s. On the same 2 samples at ``ss_cold`` the whole-chain transient read steps of 9.4 to 12.1 mV and the new bench 13.1 to 15.7 mV, both with every decision right, so the new bench reads the steps about 3 mV larger than the chain does.
-   * - The trim, p1db and rf benches spent most of their time in the extracted core's transistors (CI run of 2026-12-24)
-     - Magic writes each finger as its own device, so the core carried 320 transistors where its schematic has 36.
-     - ``tools/merge_fingers.py`` joins equal parallel fingers into one instance with ``m``, keeping every capacitor, and the models configuration simulates that netlist. The source-frame gain at band 1 agrees with the unjoined extraction within 1e-5 at every code, and ``p1db`` at tt band 1 runs in 36 s instead of 77 s.
+   * - Joining the extracted core's equal parallel fingers into one instance with ``m`` lowered the gain at band 1 by about 6% under the kit's mismatch models (``ss_cold`` sample 1), while it agreed within 1e-5 at tt without mismatch
+     - The kit's mismatch library does not treat ``m`` on its transistor as so many separate fingers. The cause was not traced further.
+     - The joined netlist was dropped, and the models configuration simulates the extraction as Magic writes it, finger by finger.

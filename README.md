@@ -58,7 +58,7 @@ The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/
 | receive gain after trim | at least 10 dB at tt | 17.6 dB | | extracted core | met |
 | core_hr3 (core alone) | at least 25 dB | | 32.4 dB (ff_cold, band 3) | extracted core | met |
 
-The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. Both planted faults (gate feed short, trim code left out of reset) were caught. That run took 4475 s and ended SIGNOFF FAIL on resolve at ss_cold. The detector's switches have since been widened, the resolve bench runs its transient from the stage's output, and the models configuration simulates the extracted core with equal fingers joined (tools/merge_fingers.py); a clean-clone run of the present tree has not been made. The rows of the model, the logic bench and the flow are not built yet (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
+The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. Both planted faults (gate feed short, trim code left out of reset) were caught. That run took 4475 s and ended SIGNOFF FAIL on resolve at ss_cold. The detector's switches have since been widened, the resolve bench runs its transient from the stage's output; a clean-clone run of the present tree has not been made. The rows of the model, the logic bench and the flow are not built yet (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Use
 

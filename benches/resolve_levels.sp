@@ -11,7 +11,8 @@ vtone_dbm1 tone_dbm1 0 {tone_band1}
 vtone_dbm2 tone_dbm2 0 {tone_band2}
 vtone_dbm3 tone_dbm3 0 {tone_band3}
 
-.option noopiter
+* klu solver, a third faster on the whole chain
+.option noopiter klu
 .control
 set num_threads=1
 

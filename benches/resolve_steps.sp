@@ -40,6 +40,9 @@ xtrack_a track_a track_a_drive vdd 0 sg13g2_buf_1
 xtrack_b track_b track_b_drive vdd 0 sg13g2_buf_1
 xclock cmp_clk clock_drive vdd 0 sg13g2_buf_4
 
+* klu solver, a sixth faster
+.option klu
+
 .control
 set num_threads=1
 

@@ -9,7 +9,10 @@ vtone tone 0 0
 vprobe probe_lg 0 dc 0 ac 1
 xoff 0 probe_lg vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 core
 
+* klu solver, a sixth faster on the whole chain
+.option klu
 .include include/code_search.sp
+
 .control
 ac lin 1 $target_hz $target_hz
 let gain_db = db(v(rf_out)/v(rf_in))

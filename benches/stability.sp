@@ -45,13 +45,22 @@ vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
 * wrs2p takes its reference from this vector
 .csparam rbase=50
 
+* klu solver, a sixth faster on the whole chain
+.option klu
+
 .control
 set num_threads=1
 
-let code = 0
-while code < 8
-  alterparam code = $&code
-  reset
+* codes by their pin drivers, as a reset reads the whole chain again
+let supply = @vsupply[dc]
+set supply = "$&supply"
+foreach code 0 1 2 3 4 5 6 7
+  let bit = $code % 2
+  alter vcode0 dc = $&bit*$supply
+  let bit = floor($code/2) % 2
+  alter vcode1 dc = $&bit*$supply
+  let bit = floor($code/4)
+  alter vcode2 dc = $&bit*$supply
 
   * a port loads its node through z0 at dc as well, so port 2 is opened for the
   * operating point and then held at the output's own level, as a bias tee would
@@ -62,8 +71,7 @@ while code < 8
   alter vport2 z0 = 50
 
   sp dec 100 10e6 10e9
-  wrs2p fine{$&code}.s2p
-  let code = code + 1
+  wrs2p fine{$code}.s2p
 end
 .endc
 .end

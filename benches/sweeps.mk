@@ -2,10 +2,11 @@
 SWEEPS := build/sweeps
 MC_BENCHES := resolve tune rf
 MC_SAMPLES := 30
-MC_SIM = signoff sim benches/mismatch.toml $(MC_BENCHES) --corner tt --samples $(MC_SAMPLES) -j 2
+SWEEP_JOBS ?= 2
+MC_SIM = signoff sim benches/mismatch.toml $(MC_BENCHES) --corner tt --samples $(MC_SAMPLES) -j $(SWEEP_JOBS)
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := rf tune op power resolve logic_smoke
-CROSSING_SIM = signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 2 --corner
+CROSSING_SIM = signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(SWEEP_JOBS) --corner
 
 .PHONY: rules mc crossings
 

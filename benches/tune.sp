@@ -17,9 +17,17 @@ set peak_high = 0
 set peak_low = 1e12
 set step_largest = 0
 set peak_last = 0
+let supply = v(vdd)
+set supply = "$&supply"
+
+* codes by their pin drivers, as a reset reads the whole chain again
 foreach trial 0 1 2 3 4 5 6 7
-  alterparam code=$trial
-  reset
+  let bit = $trial % 2
+  alter vcode0 dc = $&bit*$supply
+  let bit = floor($trial/2) % 2
+  alter vcode1 dc = $&bit*$supply
+  let bit = floor($trial/4)
+  alter vcode2 dc = $&bit*$supply
   ac lin 721 $sweep_start $sweep_stop
   let source_gain = 2*mag(v(rf_out))
   let slope = deriv(source_gain)

@@ -94,3 +94,9 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - Joining the extracted core's equal parallel fingers into one instance with ``m`` lowered the gain at band 1 by about 6% under the kit's mismatch models (``ss_cold`` sample 1), while it agreed within 1e-5 at tt without mismatch
      - The kit's mismatch library does not treat ``m`` on its transistor as so many separate fingers. The cause was not traced further.
      - The joined netlist was dropped, and the models configuration simulates the extraction as Magic writes it, finger by finger.
+   * - The code search ran at the corner's temperature and not at 27 C. At ``ss_cold`` band 1 its gains at 1.2 V read 7.10 to 7.86, where 27 C gives 6.59 to 7.22 (``rf`` at ``ss_cold`` band 1, 2026-12-24)
+     - The search set ``option temp=27`` and then took each code by ``alterparam`` and ``reset``. The reset reads the netlist again with the corner's ``.temp``, which undoes the option: ngspice reported -40 C for every analysis of the search.
+     - The codes and the supply go through ``alter`` of the pin drivers, with no reset, so the option holds, and ngspice reports 27 C for each of the search's analyses. The searched code at ``ss_cold`` band 1 stays 2, and the run takes 25 s instead of 45 s.
+   * - The clean-clone CI run of the present design took 2036 s against its 30 minutes (stop of 2026-12-24)
+     - Every code of the AC benches went through a ``reset``, which reads the whole chain again, and the trim transient, the last bench in the row order, ran for about 14 minutes while the other cores were idle.
+     - The tune, stability and code search benches take their codes by ``alter``. The transients of trim and resolve and the rf and stability benches use the KLU solver, which makes them a sixth to a third faster with the same figures (``rf`` at tt band 1 and ``stability`` at ``ff_hot`` band 0 agree to every printed digit); the noise bench keeps the default solver, because ngspice 45 has no noise analysis with KLU. The trim transient stops at 2.25 us, 60 ns after its last read.

@@ -1,20 +1,19 @@
 export PDK := ihp-sg13g2
 XSCHEM_CELLS := $(wildcard cells/*.sch cells/*.sym)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BAND ?= 1
 JOBS ?= $(shell nproc)
 
-.PHONY: all build netlist sim trim corners test unit signoff model
+.PHONY: all build netlist sim corners test unit signoff model
 
 all: build
 
 build: netlist logic layout
 
 sim: build
-	signoff sim signoff/phoqlna.toml trim --corner tt
-
-trim: build
-	signoff sim signoff/phoqlna.toml trim --corner tt --at band=$(BAND)
+	@echo "make sim: the trim bench at tt, from the schematic leaves and the core's schematic"
+	@echo "make sim: a 2.25 us transient of the whole macro trimming itself at 830 MHz, then an .ac at the stored code"
+	@echo "make sim: about 13 minutes on one core, silent until the figures below"
+	signoff sim signoff/phoqlna.toml trim --corner tt --out build/sim
 
 corners: build
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done

@@ -61,6 +61,9 @@ tran = simulate("tran", header + [
     "meas tran in_mean avg v(rf_in) from=$&window_start to=$&window_stop",
     "let rx_gain_db = 10*log10((out_rms^2 - out_mean^2)/(in_rms^2 - in_mean^2))",
     'echo "rx_gain_db = $&rx_gain_db"',
+    "set wr_singlescale", "set wr_vecnames",
+    "wrdata trim_wave.txt v(xmacro.fine_code0) v(xmacro.fine_code1) v(xmacro.fine_code2) v(xmacro.xrx.hold_a)"
+    " v(xmacro.xrx.hold_b) v(xmacro.cmp_clk) v(xmacro.cmp_out) v(done) v(stored)",
     ".endc",
 ])
 code = int(value(tran, "stored_code"))

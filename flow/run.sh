@@ -1,0 +1,26 @@
+#!/usr/bin/env bash
+# usage: flow/run.sh WORK_FOLDER
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$1"
+work=$(cd "$1" && pwd)
+
+# every run starts from synthesis
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+
+# the flow leaves files in its working folder, so it runs in the work folder, not in the installed flow
+cd "$work"
+orfs() {
+    make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" \
+        WORK_HOME="$work" NUM_CORES=2 "$@"
+}
+
+orfs finish
+
+# The density rules of the deck are whole-chip and 800 um window rules that a block without
+# fill cannot meet, so they are switched off here and left to the finished chip. The deck runs
+# on one thread.
+orfs drc KLAYOUT_CMD="klayout -rd densityRules=false -rd threads=1"
+
+# the stock lvs target fails as installed and is not run

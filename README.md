@@ -69,7 +69,7 @@ Two commands cover normal work:
 | `make sim` | the whole macro trims itself at 830 MHz and then amplifies, at the typical corner |
 | `make test` | builds everything from source, runs the unit and logic tests, then `signoff run` on each configuration in signoff/ |
 
-`make trim BAND=n` runs the trim bench at another band, and `make corners` runs the sign-off at every corner. `make layout` draws the core (build/layout/core.gds), `make lvs` and `make pex` run its match and its extraction, and `make rules` measures LU.b and the wide-metal spacing on it with tools/layout_rules.py. `make mc` (30 mismatch samples of resolve, tune and rf at tt) and `make crossings` (the corner crossings) run outside CI and write doc/mismatch.rst and doc/crossings.rst. `make model` stops with a message until the model exists.
+`make corners` runs the sign-off at every corner. `make layout` draws the core (build/layout/core.gds), `make lvs` and `make pex` run its match and its extraction, and `make rules` measures LU.b and the wide-metal spacing on it with tools/layout_rules.py. `make mc` (30 mismatch samples of resolve, tune and rf at tt) and `make crossings` (the corner crossings) run outside CI and write doc/mismatch.rst and doc/crossings.rst. `make model` stops with a message until the model exists.
 
 ## Tools
 

@@ -102,4 +102,4 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
      - The tune, stability and code search benches take their codes by ``alter``. The transients of trim and resolve and the rf and stability benches use the KLU solver, which makes them a sixth to a third faster with the same figures (``rf`` at tt band 1 and ``stability`` at ``ff_hot`` band 0 agree to every printed digit); the noise bench keeps the default solver, because ngspice 45 has no noise analysis with KLU. The trim transient stops at 2.25 us, 60 ns after its last read.
    * - ``make trim BAND=2`` ran band 1 and labelled the run band 2
      - The trim bench types band 1 (830 MHz) and its tester is built for band 1, and a command bench ignores a band that it never reads.
-     - The target was removed. The trim rows are defined at 830 MHz, and the model and logic benches cover the other bands.
+     - The target was removed, because the trim rows are defined at 830 MHz only.

@@ -3,7 +3,7 @@ XSCHEM_CELLS := $(wildcard cells/*.sch cells/*.sym)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all build netlist sim corners test unit signoff model
+.PHONY: all build netlist sim corners test unit signoff model flow
 
 all: build
 
@@ -25,6 +25,10 @@ test: build unit rules signoff
 
 signoff:
 	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+# the trim logic through the kit's stock OpenROAD flow
+flow:
+	bash flow/run.sh build/flow
 
 model:
 	@echo "make $@: not built yet, see signoff/pending" >&2

@@ -108,7 +108,7 @@ The first cut was read device by device, its sign-off was rerun on a clean clone
    * - C2
      - With 0.10 to 0.15 pF more at ``lg`` from the drawn bank, band 0 sits at code 0 at ``ss_hot`` with S11 of -10.6 dB, or 4.1% low.
      - serious
-     - The core carries estimated plate and route loads, the coil is 24 nH, the stage device is 152 um and the fine switches are narrower, and the bank is re-centred (see Input network).
+     - The core carries estimated plate and route loads, the coil is 22 nH, the stage device is 152 um and the fine switches are narrower, and the bank is re-centred on the extracted core (see Input network).
      - ``rf``, ``noise`` and ``tune`` print the searched code at every band and corner, and ``bank`` prints the capacitance at ``lg`` for each code.
    * - C3
      - With one ground for the input loop and the stage, 0.3 nH in series with vdd and vss takes band 0 S11 to -7.9 dB at tt and 0.5 nH to -0.8 dB.
@@ -156,7 +156,7 @@ Review of the revised plan
    * - P2
      - The device through the dc block is 0.35 pF, so the fixed part at ``lg`` is 0.73 pF against 0.71 pF before drawing.
      - serious
-     - Coil of 24 nH, stage device of 152 um, fine switches of 3 and 4 um, and the bank re-centred with its estimated loads.
+     - Coil of 22 nH (24 nH left no room once the core was drawn), stage device of 152 um, fine switches of 3 and 4 um, and the bank re-centred on the extracted core.
      - Searched codes printed by the AC benches at every band and corner.
    * - P3
      - cp and the bond wire of ``vss_rf`` resonate near 3 f0, so 0.5 nH takes pad HR3 to 6.4 dB at band 0.
@@ -172,4 +172,4 @@ Review of the revised plan
      - A pure square law within 0.6 V allows about 4.8 dB of level spread for one tone.
      - moderate
      - The spread of each band's tone over the corners is taken from the gain over corners, and the detector is sized for both ends.
-     - ``resolve`` at both ends of each corner's level range. The high end still misreads at ``ss_cold``, so the row stands on the pending list.
+     - ``resolve`` at both ends of each corner's level range, 8 samples at every corner. The high end misread at ``ss_cold`` until the detector's transmission gates were widened to 2 um / 4 um (Design failures).

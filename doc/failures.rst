@@ -103,3 +103,9 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - ``make trim BAND=2`` ran band 1 and labelled the run band 2
      - The trim bench types band 1 (830 MHz) and its tester is built for band 1, and a command bench ignores a band that it never reads.
      - The target was removed, because the trim rows are defined at 830 MHz only.
+   * - The first run of the trim logic through the stock OpenROAD flow had 15 DRC errors, all of them density rules (``flow``, 2026-12-24)
+     - The flow's DRC target runs the kit's deck with its whole-chip density and 800 um window rules, which a small block without fill cannot meet.
+     - The flow script runs the deck with its density rules off, because density is judged on the finished chip. Routing, antenna and every other rule of the deck stay on, with 0 violations.
+   * - The first top of the logic flow clashed with the SPICE subcircuit ``trim_logic``, which holds only the search
+     - Two views of different contents under one name.
+     - The flow's wrapper of the search and the bank decoder is ``trim_digital``.

@@ -1,13 +1,13 @@
-export DESIGN_NAME = trim_logic
+export DESIGN_NAME = trim_digital
 export PLATFORM    = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_ROOT)/rtl/trim_search.sv \
                        $(PROJECT_ROOT)/rtl/bank_decode.sv \
-                       $(PROJECT_ROOT)/rtl/trim_logic.sv
+                       $(PROJECT_ROOT)/rtl/trim_digital.sv
 export SYNTH_HDL_FRONTEND = slang
 
 # the flow unsets SDC_FILE before the post-CTS hook runs, so the hook reads the copy under its own name
-export SDC_FILE  = $(PROJECT_ROOT)/flow/trim_logic.sdc
+export SDC_FILE  = $(PROJECT_ROOT)/flow/trim_digital.sdc
 export LOGIC_SDC = $(SDC_FILE)
 
 # corners
@@ -33,7 +33,7 @@ export TNS_END_PERCENT        = 100
 # routing
 export FASTROUTE_TCL = $(PROJECT_ROOT)/flow/fastroute.tcl
 
-# decap cells placed this late break the deck, so only plain fillers go in
+# decap cells placed after routing can break spacing to the wires, so only plain fillers go in
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 # slack at each corner for the bench

@@ -1,10 +1,10 @@
 #!/usr/bin/env bash
-# usage: flow/run.sh WORK_FOLDER
 set -euo pipefail
 
+folder=${1:?usage: flow/run.sh WORK_FOLDER}
 root=$(cd "$(dirname "$0")/.." && pwd)
-mkdir -p "$1"
-work=$(cd "$1" && pwd)
+mkdir -p "$folder"
+work=$(cd "$folder" && pwd)
 
 # every run starts from synthesis
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
@@ -18,9 +18,8 @@ orfs() {
 
 orfs finish
 
-# The density rules of the deck are whole-chip and 800 um window rules that a block without
-# fill cannot meet, so they are switched off here and left to the finished chip. The deck runs
-# on one thread.
+# the deck's density rules are whole-chip and 800 um window rules, which a block without fill
+# cannot meet, so they are switched off here and left to the finished chip; one thread
 orfs drc KLAYOUT_CMD="klayout -rd densityRules=false -rd threads=1"
 
 # the stock lvs target fails as installed and is not run

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-module trim_logic (
+module trim_digital (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       trim_start,

@@ -1,4 +1,4 @@
-current_design trim_logic
+current_design trim_digital
 
 set clk_period 20.0
 create_clock -name clk -period $clk_period [get_ports clk]

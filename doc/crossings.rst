@@ -58,7 +58,7 @@ Each block's shortest bench runs once at the crossings of the specification's ra
    * - logic through the analog buffers
      - ``logic_smoke``
 
-``make crossings`` runs ``signoff sim benches/crossings.toml rf tune op power resolve logic_smoke --samples 0 -j 2 --corner CORNER`` once for each corner. The run of 2026-12-24 at commit 4a98842 took 11 minutes on two cores. Its figures are a snapshot of that commit, taken while the coil, the banks and the detector were being re-centred. The receive power limit holds at the typical corner alone, so its crossing figures are for reference. The tables are generated from the run's output by benches/sweep_table.py.
+``make crossings`` runs ``signoff sim benches/crossings.toml rf tune op power resolve logic_smoke --samples 0 -j 2 --corner CORNER`` once for each corner. The run of 2026-12-24 at commit a48fd65 took 17 minutes on two cores. Its figures are a snapshot of that commit, taken while the coil, the banks and the detector were being re-centred. The receive power limit holds at the typical corner alone, so its crossing figures are for reference. The tables are generated from the run's output by benches/sweep_table.py.
 
 Results
 -------
@@ -78,28 +78,28 @@ Each cell holds the worst figure over the bands, with its band, as signoff print
      - ``ff_wcs_hot``
    * - ``gain``
      - at least 10 dB
-     - 17.24 (band 3)
-     - 12.93 (band 3)
-     - 14.03 (band 3)
-     - 12.48 (band 3)
-     - 18.4 (band 3)
-     - 17.09 (band 3)
+     - 16.75 (band 3)
+     - 12.03 (band 3)
+     - 13.14 (band 3)
+     - 11.52 (band 3)
+     - 17.95 (band 3)
+     - 16.54 (band 3)
    * - ``hr3``
      - at least 25 dB
-     - 34.68 (band 3)
-     - 33.42 (band 3)
-     - 33.49 (band 3)
-     - 33.54 (band 3)
-     - 34.67 (band 3)
-     - 34.69 (band 3)
+     - 34.37 (band 3)
+     - 32.82 (band 3)
+     - 32.9 (band 3)
+     - 32.91 (band 3)
+     - 34.38 (band 3)
+     - 34.34 (band 3)
    * - ``s11``
      - at most -8 dB
-     - -13.69 (band 1)
-     - -10.66 (band 1)
-     - -13.81 (band 3)
-     - -15.02 (band 0)
-     - -14.38 (band 1)
-     - -13.87 (band 1)
+     - -9.142 (band 0)
+     - -12.68 (band 1)
+     - -11.72 (band 1)
+     - -12.66 (band 1)
+     - -9.114 (band 0)
+     - -9.65 (band 0)
    * - ``rx_power``
      - at most 12 mW
      - 5.943
@@ -118,32 +118,32 @@ Each cell holds the worst figure over the bands, with its band, as signoff print
      - 129.7
    * - ``fine_span``
      - at least 14 %
-     - 12.21 (band 3), missed
-     - 12.14 (band 0), missed
-     - 12.19 (band 0), missed
-     - 12.2 (band 0), missed
      - 12.19 (band 3), missed
-     - 12.21 (band 3), missed
+     - 11.8 (band 0), missed
+     - 11.84 (band 0), missed
+     - 11.75 (band 0), missed
+     - 12.18 (band 3), missed
+     - 12.17 (band 3), missed
    * - ``fine_step``
      - at most 2 %
-     - 1.862 (band 0)
-     - 1.911 (band 3)
-     - 1.913 (band 3)
-     - 1.914 (band 3)
-     - 1.854 (band 0)
-     - 1.863 (band 0)
+     - 1.916 (band 0)
+     - 1.847 (band 3)
+     - 1.849 (band 3)
+     - 1.846 (band 3)
+     - 1.916 (band 0)
+     - 1.911 (band 0)
    * - ``crossing_resolve``
      - at most 0
      - 0
-     - 2, missed
      - 0
      - 0
      - 0
-     - 2, missed
+     - 0
+     - 0
    * - ``crossing_logic_code``
      - at least 5, at most 5
      - 5
-     - not measured
+     - 5
      - 5
      - 5
      - 5
@@ -151,7 +151,7 @@ Each cell holds the worst figure over the bands, with its band, as signoff print
    * - ``crossing_logic_fine``
      - at least 1
      - 1
-     - not measured
+     - 1
      - 1
      - 1
      - 1
@@ -159,13 +159,9 @@ Each cell holds the worst figure over the bands, with its band, as signoff print
 
 Rows missed or not measured:
 
-- At ``ss_cold``, ``fine_span`` is 12.21 % (band 3), against at least 14 %.
-- At ``ff_hot_low``, ``fine_span`` is 12.14 % (band 0), against at least 14 %.
-- At ``ff_hot_low``, ``crossing_resolve`` is 2, against at most 0.
-- At ``ff_hot_low``, ``crossing_logic_code`` was not measured (time reversal (1.910088e-06->1.910084041e-06) in Icarus Shim VPI!).
-- At ``ff_hot_low``, ``crossing_logic_fine`` was not measured (time reversal (1.910088e-06->1.910084041e-06) in Icarus Shim VPI!).
-- At ``ss_bcs_cold``, ``fine_span`` is 12.19 % (band 0), against at least 14 %.
-- At ``ss_bcs_hot``, ``fine_span`` is 12.2 % (band 0), against at least 14 %.
-- At ``ff_wcs_cold``, ``fine_span`` is 12.19 % (band 3), against at least 14 %.
-- At ``ff_wcs_hot``, ``fine_span`` is 12.21 % (band 3), against at least 14 %.
-- At ``ff_wcs_hot``, ``crossing_resolve`` is 2, against at most 0.
+- At ``ss_cold``, ``fine_span`` is 12.19 % (band 3), against at least 14 %.
+- At ``ff_hot_low``, ``fine_span`` is 11.8 % (band 0), against at least 14 %.
+- At ``ss_bcs_cold``, ``fine_span`` is 11.84 % (band 0), against at least 14 %.
+- At ``ss_bcs_hot``, ``fine_span`` is 11.75 % (band 0), against at least 14 %.
+- At ``ff_wcs_cold``, ``fine_span`` is 12.18 % (band 3), against at least 14 %.
+- At ``ff_wcs_hot``, ``fine_span`` is 12.17 % (band 3), against at least 14 %.

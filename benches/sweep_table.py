@@ -20,7 +20,7 @@ Mismatch sweep
 
 The mismatch sweep runs the detector and comparator through the whole chain (``resolve``), the fine tuning (``tune``) and the receive chain (``rf``) at the typical corner (tt, 1.2 V, 27 C) with {samples} fixed-seed mismatch samples, on schematic transistors. Every ``tune`` and ``rf`` sample runs at each band, and ``rf`` searches its fine code again in each sample. The comparator margin is the input on the side of the right decision, which does not subtract the comparator's offset, so it equals the detector step wherever every decision is right. A sample that gave no value is left out of its row's count and named under the verdicts. Sigma is the sample standard deviation. The worst sample is the least of a figure with a lower limit, a margin or a step, the greatest of a figure with an upper limit, and for a gain peak the sample farthest from the mean.
 
-``make mc`` runs ``{command}``. The run of {date} at commit {commit} took {minutes} minutes on two cores. Its figures are a snapshot of that commit, taken while the coil, the banks and the detector were being re-centred. The tables are generated from the run's output by benches/sweep_table.py.
+``make mc`` runs ``{command}``. The run of {date} at commit {commit} took {minutes} minutes. The tables are generated from the run's output by benches/sweep_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ Each block's shortest bench runs once at the crossings of the specification's ra
    * - logic through the analog buffers
      - ``logic_smoke``
 
-``make crossings`` runs ``{command}`` once for each corner. The run of {date} at commit {commit} took {minutes} minutes on two cores. Its figures are a snapshot of that commit, taken while the coil, the banks and the detector were being re-centred. The receive power limit holds at the typical corner alone, so its crossing figures are for reference. The tables are generated from the run's output by benches/sweep_table.py.
+``make crossings`` runs ``{command}`` once for each corner. The run of {date} at commit {commit} took {minutes} minutes. The receive power limit holds at the typical corner alone, so its crossing figures are for reference. The tables are generated from the run's output by benches/sweep_table.py.
 
 Results
 -------

@@ -58,7 +58,7 @@ Each block's shortest bench runs once at the crossings of the specification's ra
    * - logic through the analog buffers
      - ``logic_smoke``
 
-``make crossings`` runs ``signoff sim benches/crossings.toml rf tune op power resolve logic_smoke --samples 0 -j 2 --corner CORNER`` once for each corner. The run of 2026-12-24 at commit a48fd65 took 17 minutes on two cores. Its figures are a snapshot of that commit, taken while the coil, the banks and the detector were being re-centred. The receive power limit holds at the typical corner alone, so its crossing figures are for reference. The tables are generated from the run's output by benches/sweep_table.py.
+``make crossings`` runs ``signoff sim benches/crossings.toml rf tune op power resolve logic_smoke --samples 0 -j 2 --corner CORNER`` once for each corner. The run of 2026-12-24 at commit a48fd65 took 17 minutes. The receive power limit holds at the typical corner alone, so its crossing figures are for reference. The tables are generated from the run's output by benches/sweep_table.py.
 
 Results
 -------

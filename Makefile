@@ -30,9 +30,9 @@ signoff:
 flow:
 	bash flow/run.sh build/flow
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# the real-number model at tt, every band and supply
+model: build
+	signoff sim signoff/phoqlna.toml model --corner tt -j $(JOBS) --out build/model
 
 # xschem exits 10 after a clean batch netlist, so the output is checked instead
 netlist: build/xschem/library.spice cells/core.spice

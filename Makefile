@@ -15,8 +15,7 @@ sim: build
 	@echo "make sim: about 13 minutes on one core, silent until the figures below"
 	signoff sim signoff/phoqlna.toml trim --corner tt --out build/sim
 
-corners: build
-	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+corners: build signoff
 
 unit:
 	python3 -m pytest -q tests
@@ -24,7 +23,7 @@ unit:
 test: build unit rules signoff
 
 signoff:
-	for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+	bash scripts/signoff_all.sh $(JOBS) $(CONFIGS)
 
 # the trim logic through the kit's stock OpenROAD flow
 flow:

@@ -186,11 +186,11 @@ module tb_trim_search;
         #1 cleared_with_enable = !done;
         if (!hold_start)
             @(negedge clk) trim_start = 1'b0;
-        fork : wait_done
-            @(posedge done);
-            repeat (2 * SEARCH_CYCLES) @(posedge clk);
-        join_any
-        disable wait_done;
+        // a bounded wait, because Icarus 12 aborts on fork and join_any in an automatic task
+        for (int waited = 0; waited < 2 * SEARCH_CYCLES && done !== 1'b1; waited++) begin
+            @(posedge clk);
+            #1;
+        end
         took = cycle - start_cycle;
         @(negedge clk) trim_start = 1'b0;
         check({name, " done"}, done === 1'b1);
@@ -237,8 +237,14 @@ module tb_trim_search;
         end
 
         // four bands in succession, each weaker than the last
-        peaks = '{6, 1, 7, 0};
-        scales = '{1.0, 0.8, 0.6, 0.4};
+        peaks[0] = 6;
+        peaks[1] = 1;
+        peaks[2] = 7;
+        peaks[3] = 0;
+        scales[0] = 1.0;
+        scales[1] = 0.8;
+        scales[2] = 0.6;
+        scales[3] = 0.4;
         for (int which = 0; which < 4; which++)
             set_profile(which, peaks[which], scales[which]);
         for (int which = 0; which < 4; which++) begin

@@ -19,7 +19,14 @@ module tb_trim_tester;
 
     int passed = 0;
     int failed = 0;
-    int peaks [4] = '{6, 1, 7, 0};
+    int peaks [4];
+
+    initial begin
+        peaks[0] = 6;
+        peaks[1] = 1;
+        peaks[2] = 7;
+        peaks[3] = 0;
+    end
 
     always #10 clk = ~clk;
 

@@ -109,3 +109,24 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - The first top of the logic flow clashed with the SPICE subcircuit ``trim_logic``, which holds only the search
      - Two views of different contents under one name.
      - The flow's wrapper of the search and the bank decoder is ``trim_digital``.
+   * - The model bench's input network deck took 5 to 6 s for its eight operating points
+     - The transistor-level bank decoder adds several hundred transistors, and Newton needed about 190 iterations a point with gmin stepping.
+     - The deck drives the bank lines at the levels that the decoder RTL gives in Icarus, about 50 iterations a point and 1.6 s.
+   * - A hold transient with the tone on for the whole 1.4 us took 21 to 28 s in the model bench
+     - The tone sets the time step over the whole hold.
+     - A 580 ns detector run with the tone for the square law, and a hold run with the tone off, started by ``.ic`` at the held level (1.1 s and 2.8 s).
+   * - A second-order band-pass fitted to the gain from the source missed by up to 40% on the skirts
+     - The source-side ``cp`` makes the input network third order.
+     - The fit recovers the tapped loop's element values from the complex responses, with a magnitude error below 1%.
+   * - The model's least-squares fit dropped the omega squared column and returned a negative capacitance
+     - Frequencies in hertz scale that column about 1e19 times above the others.
+     - Frequencies are normalised to their mean before the fit.
+   * - The comparator offset run found no flip between -4 and +4 mV with a 5 ns strobe in a 10 ns period
+     - The StrongARM does not resolve in so short a strobe.
+     - The run uses the search's own timing (20 ns period, 10 ns strobe), where it flips between 0 and +0.5 mV at tt.
+   * - The logic bench's first peak cases put each test tone at the code's own gain peak, and band 0 with peak code 6 led the other codes by 2.59 mV against the 2.58 mV it needs
+     - Band 0's tone is 3 dB lower than the others.
+     - The tone sits where the chosen code leads the others by the most, at least 7.3 mV.
+   * - The Icarus benches of the search aborted under Icarus 12.0
+     - Icarus 12 rejects whole-array literal assignments and aborts on ``fork`` with ``join_any`` inside an automatic task.
+     - Element assignments and a bounded wait loop. The benches pass under Icarus 12.0 and 13.0.

@@ -3,7 +3,7 @@ XSCHEM_CELLS := $(wildcard cells/*.sch cells/*.sym)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: all build netlist sim corners test unit signoff model flow
+.PHONY: all build netlist sim corners test unit signoff model flow plots
 
 all: build
 
@@ -24,6 +24,10 @@ test: build unit rules signoff
 
 signoff:
 	bash scripts/signoff_all.sh $(JOBS) $(CONFIGS)
+
+# datasheet plots from the last sign-off run, outside CI (matplotlib)
+plots:
+	python3 scripts/plots.py --run build/signoff/phoqlna --out doc/plots
 
 # the trim logic through the kit's stock OpenROAD flow
 flow:

@@ -10,7 +10,7 @@ import ngspice_deck
 
 FOLDER = Path(os.environ["SIGNOFF_DIR"])
 BANDS = [0, 1, 2, 3]
-# nanohenry; vss_rf is fine below 0.2 nH, where pad hr3 crosses its limit
+# nanohenry, finer on vss_rf where pad hr3 crosses its limit
 SWEEPS = {
     "vss_rf": [0, 0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.5, 1],
     "vdd": [0, 0.2, 0.5, 1, 2],
@@ -90,6 +90,9 @@ with ThreadPoolExecutor(JOBS) as pool:
         run.cancel()
     for run in done:
         results[runs[run]] = run.result()
+
+for pin, value in model.items():
+    print(f"model_{pin}_nh = {value!r}")
 
 for point, sweeps in points.items():
     for pin, value in sweeps:

@@ -9,8 +9,9 @@ phoqlna stability
 
 xrx rf_in lg rf_out vdd vss vss_rf iref band0 band1 fine_code0 fine_code1 fine_code2 det_en track_a track_b cmp_clk cmp_out phoqlna_rx
 
-* package: bond wires of 0.5 nh on vdd and vss, and the short vss_rf return of the datasheet
-.param lbond=0.5n lbond_rf=0.1n
+* package: bond wires of 0.5 nh on vdd and vss, and the vss_rf return of at most 0.05 nh
+* that the datasheet requires for pad hr3
+.param lbond=0.5n lbond_rf=0.05n
 vsupply vdd_board 0 {vdd}
 lvdd vdd_board vdd {lbond}
 lvss vss 0 {lbond}

@@ -7,8 +7,10 @@ MC_SIM = signoff sim benches/mismatch.toml $(MC_BENCHES) --corner tt --samples $
 CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := rf tune op power resolve logic_smoke
 CROSSING_SIM = signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(SWEEP_JOBS) --corner
+PACKAGE_CORNERS ?= tt ss_cold ff_hot
+PACKAGE_SIM = signoff sim benches/package.toml package --samples 0 -j 1 --corner
 
-.PHONY: rules mc crossings
+.PHONY: rules mc crossings package
 
 # own measure of LU.b and the wide-metal spacing on the drawn core
 rules: build/layout/core.gds
@@ -42,3 +44,18 @@ crossings: build
 		--minutes $$(( ($$(date +%s) - start + 30) / 60 )) \
 		crossings $(foreach corner,$(CROSSINGS),$(SWEEPS)/crossings/$(corner).log) || status=1; \
 	exit $$status
+
+# the driver runs two ngspice at a time; no page is written unless every corner ran
+package: build
+	rm -rf $(SWEEPS)/package
+	mkdir -p $(SWEEPS)/package
+	commit=$$(git log -1 --format=%h) && test -n "$$commit" || exit 1; \
+	start=$$(date +%s); \
+	for corner in $(PACKAGE_CORNERS); do \
+		$(PACKAGE_SIM) $$corner --out $(SWEEPS)/package/$$corner > $(SWEEPS)/package/$$corner.log 2>&1 || exit 1; \
+		tail -n 1 $(SWEEPS)/package/$$corner.log; \
+	done; \
+	python3 benches/package_table.py --config benches/package.toml --output doc/package.rst \
+		--command "$(PACKAGE_SIM) CORNER" --date $$(date +%F) --commit $$commit \
+		--minutes $$(( ($$(date +%s) - start + 30) / 60 )) \
+		$(foreach corner,$(PACKAGE_CORNERS),$(SWEEPS)/package/$(corner))

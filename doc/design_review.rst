@@ -161,8 +161,8 @@ Review of the revised plan
    * - P3
      - cp and the bond wire of ``vss_rf`` resonate near 3 f0, so 0.5 nH takes pad HR3 to 6.4 dB at band 0.
      - serious
-     - The gain, HR3, S11 and NF rows stay at the pads with ideal grounds. The stability rows use a return of 0.1 nH.
-     - ``stability``. The package sweep is not built yet and stands on the pending list.
+     - The gain, HR3, S11 and NF rows stay at the pads with ideal grounds. The datasheet requires a ``vss_rf`` return of at most 0.05 nH, and the stability rows use it.
+     - ``stability`` with that return, and ``make package``, which sweeps each pin's inductance and finds 0.05 nH as the greatest ``vss_rf`` return that keeps pad HR3 at 25 dB and K above 1 at every band.
    * - P5
      - The additions bring CI near its 30 minutes.
      - moderate

@@ -130,3 +130,6 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - The Icarus benches of the search aborted under Icarus 12.0
      - Icarus 12 rejects whole-array literal assignments and aborts on ``fork`` with ``join_any`` inside an automatic task.
      - Element assignments and a bounded wait loop. The benches pass under Icarus 12.0 and 13.0.
+   * - Pad HR3 read 21.6 to 24.2 dB at every band at tt, ``ss_cold`` and ``ff_hot`` with the stability bench's ``vss_rf`` return of 0.1 nH (``make package``, 2026-12-24)
+     - ``cp`` and the ``vss_rf`` return resonate near 3 f0, and the earlier cut's figure for that return (0.2 nH for 22 to 29 dB) no longer held for the re-centred bank, where 0.2 nH gives 12.0 to 15.5 dB at tt.
+     - The datasheet requires a ``vss_rf`` return of at most 0.05 nH, the greatest value of the sweep that keeps pad HR3 at 25 dB and K above 1 at every band at all three corners, and the stability bench's package model uses that return.

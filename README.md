@@ -69,11 +69,11 @@ Two commands cover normal work:
 | `make sim` | the whole macro trims itself at 830 MHz and then amplifies, at the typical corner |
 | `make test` | builds everything from source, runs the unit and logic tests, then `signoff run` on each configuration in signoff/ |
 
-`make corners` runs the sign-off at every corner. `make layout` draws the core (build/layout/core.gds), `make lvs` and `make pex` run its match and its extraction, and `make rules` measures LU.b and the wide-metal spacing on it with tools/layout_rules.py. `make mc` (30 mismatch samples of resolve, tune and rf at tt) and `make crossings` (the corner crossings) run outside CI and write doc/mismatch.rst and doc/crossings.rst. `make model` stops with a message until the model exists.
+`make corners` runs the sign-off at every corner. `make layout` draws the core (build/layout/core.gds), `make lvs` and `make pex` run its match and its extraction, and `make rules` measures LU.b and the wide-metal spacing on it with tools/layout_rules.py. `make model` runs the real-number model bench at tt for every band and supply, and `make flow` takes the trim logic through the kit's stock OpenROAD flow into build/flow. Outside CI, `make mc` (30 mismatch samples of resolve, tune and rf at tt), `make crossings` (the corner crossings) and `make package` (the pin inductance sweep) write doc/mismatch.rst, doc/crossings.rst and doc/package.rst, and `make plots` writes the datasheet's plots from the last sign-off run.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints. The project also uses ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator, Yosys, KLayout, Magic and Netgen (through `signoff`), and Python 3 with numpy, scikit-rf, klayout and pytest (installed by .ci/run). The kit is ihp-sg13g2 under $PDK_ROOT.
+The project needs `signoff`, the sign-off command installed on the machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on the pending list, signoff/pending, which CI prints. The project also uses ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with the kit's OpenROAD-flow-scripts platform ($FLOW_HOME), KLayout, Magic and Netgen (through `signoff`), and Python 3 with numpy, scikit-rf, klayout and pytest (installed by .ci/run). `make plots` also needs matplotlib. The kit is ihp-sg13g2 under $PDK_ROOT.
 
 ## Layout of the repository
 
@@ -82,9 +82,11 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | cells | xschem leaf cells and their symbols (library.sch places each once so that one netlist holds them all), and the core's SPICE schematic core.spice, typed out by cells/gen/core.py from the size table cells/gen/core_table.py |
 | layout | the KLayout script that draws the core from the same size table, its make rules and the script of its picture |
 | spice | hand-written SPICE above the leaves: receive chain, macro, trim logic bridge |
-| rtl | trim search and bank decoder in SystemVerilog |
-| benches | ngspice benches, one for each figure, and the trim bench's driver |
+| rtl | trim search, bank decoder and the logic flow's wrapper in SystemVerilog; rtl/model holds the real-number model |
+| flow | the OpenROAD flow script of the trim logic, its configuration and constraints |
+| benches | ngspice benches, one for each figure, the command benches' drivers (trim, resolve, model, logic, flow, package) and the model's fitting code |
 | tools | the Rollett K and delta tool, and the own measure of LU.b and the wide-metal spacing |
+| scripts | decoder synthesis, the sign-off of every configuration at once, and the datasheet's plot script |
 | tests | unit tests of the tool, Icarus tests of the logic, planted faults |
 | signoff | the two sign-off configurations (phoqlna, kind models, and phoqlna_core, kind analog, for the drawn core), the locked limits and the pending list |
-| doc | design review, design failures, input network, crossings and mismatch tables, the core's picture |
+| doc | datasheet and its plots, design review, design failures, input network, crossings, mismatch and package tables, the core's picture |

@@ -22,45 +22,56 @@ vsource emf 0 dc 0 ac 1
 rsource emf rf_in 50 temp=16.85
 .include include/board_coil.sp
 
-* band and fine lines as the decoder drives them: thermometer codes, fine segments gated by band
-.subckt control_line pin on=0
-vlevel level 0 {on*vdd}
+* pin drivers, which the code search alters
+.param band_bit0={band-2*floor(band/2)} band_bit1={floor(band/2)}
+.param code_bit0={code-2*floor(code/2)} code_bit1={floor(code/2)-2*floor(code/4)} code_bit2={floor(code/4)}
+vband0 band0_drive 0 {band_bit0*vdd}
+vband1 band1_drive 0 {band_bit1*vdd}
+vcode0 code0_drive 0 {code_bit0*vdd}
+vcode1 code1_drive 0 {code_bit1*vdd}
+vcode2 code2_drive 0 {code_bit2*vdd}
+
+* decoded line through 100 ohm, on from band_min and code_min up
+.subckt control_line pin band0 band1 code0 code1 code2 vdd band_min=0 code_min=0
+* a sum of comparisons can fall just short of a whole count, so it is compared half a count low
+bline level 0 v=((v(band0) > v(vdd)/2) + 2*(v(band1) > v(vdd)/2) > band_min - 0.5)
++ * ((v(code0) > v(vdd)/2) + 2*(v(code1) > v(vdd)/2) + 4*(v(code2) > v(vdd)/2) > code_min - 0.5) * v(vdd)
 rlevel level pin 100
 .ends control_line
 
-xband1 band_line1 control_line on={band>=1}
-xband2 band_line2 control_line on={band>=2}
-xband3 band_line3 control_line on={band>=3}
-xbase1 fine_base1 control_line on={code>=1}
-xbase2 fine_base2 control_line on={code>=2}
-xbase3 fine_base3 control_line on={code>=3}
-xbase4 fine_base4 control_line on={code>=4}
-xbase5 fine_base5 control_line on={code>=5}
-xbase6 fine_base6 control_line on={code>=6}
-xbase7 fine_base7 control_line on={code>=7}
-xband1_1 fine_band1_1 control_line on={band>=1 && code>=1}
-xband1_2 fine_band1_2 control_line on={band>=1 && code>=2}
-xband1_3 fine_band1_3 control_line on={band>=1 && code>=3}
-xband1_4 fine_band1_4 control_line on={band>=1 && code>=4}
-xband1_5 fine_band1_5 control_line on={band>=1 && code>=5}
-xband1_6 fine_band1_6 control_line on={band>=1 && code>=6}
-xband1_7 fine_band1_7 control_line on={band>=1 && code>=7}
-xband2_1 fine_band2_1 control_line on={band>=2 && code>=1}
-xband2_2 fine_band2_2 control_line on={band>=2 && code>=2}
-xband2_3 fine_band2_3 control_line on={band>=2 && code>=3}
-xband2_4 fine_band2_4 control_line on={band>=2 && code>=4}
-xband2_5 fine_band2_5 control_line on={band>=2 && code>=5}
-xband2_6 fine_band2_6 control_line on={band>=2 && code>=6}
-xband2_7 fine_band2_7 control_line on={band>=2 && code>=7}
-xband3_1 fine_band3_1 control_line on={band>=3 && code>=1}
-xband3_2 fine_band3_2 control_line on={band>=3 && code>=2}
-xband3_3 fine_band3_3 control_line on={band>=3 && code>=3}
-xband3_4 fine_band3_4 control_line on={band>=3 && code>=4}
-xband3_5 fine_band3_5 control_line on={band>=3 && code>=5}
-xband3_6 fine_band3_6 control_line on={band>=3 && code>=6}
-xband3_7 fine_band3_7 control_line on={band>=3 && code>=7}
+* thermometer codes, fine segments gated by band
+xband1 band_line1 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=1
+xband2 band_line2 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=2
+xband3 band_line3 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=3
+xbase1 fine_base1 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line code_min=1
+xbase2 fine_base2 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line code_min=2
+xbase3 fine_base3 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line code_min=3
+xbase4 fine_base4 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line code_min=4
+xbase5 fine_base5 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line code_min=5
+xbase6 fine_base6 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line code_min=6
+xbase7 fine_base7 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line code_min=7
+xband1_1 fine_band1_1 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=1 code_min=1
+xband1_2 fine_band1_2 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=1 code_min=2
+xband1_3 fine_band1_3 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=1 code_min=3
+xband1_4 fine_band1_4 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=1 code_min=4
+xband1_5 fine_band1_5 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=1 code_min=5
+xband1_6 fine_band1_6 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=1 code_min=6
+xband1_7 fine_band1_7 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=1 code_min=7
+xband2_1 fine_band2_1 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=2 code_min=1
+xband2_2 fine_band2_2 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=2 code_min=2
+xband2_3 fine_band2_3 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=2 code_min=3
+xband2_4 fine_band2_4 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=2 code_min=4
+xband2_5 fine_band2_5 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=2 code_min=5
+xband2_6 fine_band2_6 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=2 code_min=6
+xband2_7 fine_band2_7 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=2 code_min=7
+xband3_1 fine_band3_1 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=3 code_min=1
+xband3_2 fine_band3_2 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=3 code_min=2
+xband3_3 fine_band3_3 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=3 code_min=3
+xband3_4 fine_band3_4 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=3 code_min=4
+xband3_5 fine_band3_5 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=3 code_min=5
+xband3_6 fine_band3_6 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=3 code_min=6
+xband3_7 fine_band3_7 band0_drive band1_drive code0_drive code1_drive code2_drive vdd control_line band_min=3 code_min=7
 
-* ideal grounds at the pads, as the specification defines the rows
 xcore rf_in lg out iref band_line1 band_line2 band_line3
 + fine_base1 fine_base2 fine_base3 fine_base4 fine_base5 fine_base6 fine_base7
 + fine_band1_1 fine_band1_2 fine_band1_3 fine_band1_4 fine_band1_5 fine_band1_6 fine_band1_7

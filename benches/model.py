@@ -2,6 +2,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import model_fit
@@ -84,16 +85,24 @@ try:
     start, stop = (ratio * target for ratio in SWEEP)
     parameters = {"target_hz": target, "source_ohms": SOURCE_OHMS}
 
-    # input network at every code
+    # input network at every code, and the amplifier from the gate beside it
     levels = line_levels(band)
-    simulate("input", [
-        f".param band={band} f0={target}",
-        ".control", f"set supply = {supply}", f"set points = {INPUT_POINTS}",
-        f"set sweep_start = {start}", f"set sweep_stop = {stop}",
-        *[f"compose {name}_levels values {' '.join(map(str, values))}" for name, values in levels.items()],
-        ".endc",
-        f'.include "{root}/benches/model_input.sp"',
-    ])
+    with ThreadPoolExecutor(2) as pool:
+        input_run = pool.submit(simulate, "input", [
+            f".param band={band} f0={target}",
+            ".control", f"set supply = {supply}", f"set points = {INPUT_POINTS}",
+            f"set sweep_start = {start}", f"set sweep_stop = {stop}",
+            *[f"compose {name}_levels values {' '.join(map(str, values))}" for name, values in levels.items()],
+            ".endc",
+            f'.include "{root}/benches/model_input.sp"',
+        ])
+        amplifier_run = pool.submit(simulate, "amplifier", [
+            ".control", f"set points = {AMPLIFIER_POINTS}", f"set sweep_start = {start}", f"set sweep_stop = {stop}",
+            ".endc",
+            f'.include "{root}/benches/model_amplifier.sp"',
+        ])
+    input_run.result()
+    amplifier_run.result()
     loops = []
     for code in range(8):
         table = model_fit.read_columns(FOLDER / f"input_code{code}", ["pad_re", "pad_im", "gate_re", "gate_im"],
@@ -103,12 +112,7 @@ try:
         loops.append(loop)
         parameters.update({f"loop_{name}_{code}": value for name, value in loop.items()})
 
-    # amplifier from the gate
-    simulate("amplifier", [
-        ".control", f"set points = {AMPLIFIER_POINTS}", f"set sweep_start = {start}", f"set sweep_stop = {stop}",
-        ".endc",
-        f'.include "{root}/benches/model_amplifier.sp"',
-    ])
+    # amplifier gain and slope
     table = model_fit.read_columns(FOLDER / "amplifier", ["gain"], AMPLIFIER_POINTS)
     amp_gain, amp_exponent = model_fit.power_law(table["frequency"], table["gain"], target)
     parameters.update({"amp_gain": amp_gain, "amp_exponent": amp_exponent})
@@ -127,15 +131,18 @@ try:
                                        LOWER_RATIO)
     parameters.update({"tone_emf": tone_emf, "detector_rest": rest, "detector_slope": slope})
 
-    # hold from the top level
-    hold = simulate("hold", [f".param held_level={top_held}", f'.include "{root}/benches/model_hold.sp"'])
+    # hold and comparator from the top level, side by side
+    with ThreadPoolExecutor(2) as pool:
+        hold_run = pool.submit(simulate, "hold", [f".param held_level={top_held}",
+                                                  f'.include "{root}/benches/model_hold.sp"'])
+        comparator_run = pool.submit(simulate, "comparator", [f".param common_level={top_held}",
+                                                              f'.include "{root}/benches/model_comparator.sp"'])
+    hold = hold_run.result()
+    comparator = comparator_run.result()
     droop = model_fit.droop_rate(model_fit.figure(hold, "held_first"), model_fit.figure(hold, "held_last"),
                                  model_fit.figure(hold, "hold_span"))
     parameters["droop_volts_per_s"] = droop
 
-    # comparator about the top level
-    comparator = simulate("comparator", [f".param common_level={top_held}",
-                                         f'.include "{root}/benches/model_comparator.sp"'])
     offset = model_fit.comparator_offset(model_fit.comparator_steps(comparator), supply,
                                          int(model_fit.figure(comparator, "comparator_steps")))
     parameters["comparator_offset"] = offset

@@ -133,3 +133,12 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - Pad HR3 read 21.6 to 24.2 dB at every band at tt, ``ss_cold`` and ``ff_hot`` with the stability bench's ``vss_rf`` return of 0.1 nH (``make package``, 2026-12-24)
      - ``cp`` and the ``vss_rf`` return resonate near 3 f0, and the earlier cut's figure for that return (0.2 nH for 22 to 29 dB) no longer held for the re-centred bank, where 0.2 nH gives 12.0 to 15.5 dB at tt.
      - The datasheet requires a ``vss_rf`` return of at most 0.05 nH, the greatest value of the sweep that keeps pad HR3 at 25 dB and K above 1 at every band at all three corners, and the stability bench's package model uses that return.
+   * - ``core_hr3`` gave no value in the CI run of 2026-12-24 (every point: cannot evaluate new parameter value)
+     - The code search now alters the pin drivers, and the core bench drove its bank lines from parameters, with no drivers to alter.
+     - The core bench has the same pin drivers as the other benches and decodes its lines from them. A decoded sum of comparisons fell just short of a whole count, which turned code 3 into 2 and code 7 into 6, so each sum is compared half a count low; every code now switches its own number of lines.
+   * - The model bench stopped on a too small time step in the comparator run at ``ff_hot`` band 3 and 1.32 V, in the copy with the band line fault (CI run of 2026-12-24)
+     - The input staircase was a ``floor()`` of time, whose jumps have no breakpoints.
+     - A piecewise-linear staircase with 100 ps edges. The same point now runs through.
+   * - The band line fault took 394 s of the CI run's 1852 s after every other check, with its 60 model runs two at a time
+     - signoff gives each fault an equal share of the cores, and the model bench ran its six decks one after another.
+     - The model bench runs its independent decks in pairs (input network beside amplifier, hold beside comparator).

@@ -166,8 +166,8 @@ Review of the revised plan
    * - P5
      - The additions bring CI near its 30 minutes.
      - moderate
-     - Faults aim at the shortest bench that catches them, and CI prints its wall time.
-     - ``.ci/run``.
+     - Faults aim at the shortest bench that catches them, codes are set by ``alter`` instead of a ``reset``, the long transients use the KLU solver, both configurations run at once, and CI prints its wall time.
+     - ``.ci/run``, which printed 1772 s on a clean clone of commit 9230249 (2026-12-24).
    * - P6
      - A pure square law within 0.6 V allows about 4.8 dB of level spread for one tone.
      - moderate

@@ -83,7 +83,7 @@ Every AC bench searches the code at 27 C and 1.2 V of its process corner. The tu
      - 1
    * - ss_hot
      - 2
-     - 1
+     - 2
      - 1
      - 1
    * - ff_cold
@@ -92,9 +92,9 @@ Every AC bench searches the code at 27 C and 1.2 V of its process corner. The tu
      - 6
      - 6
    * - ff_hot
-     - 4
      - 5
      - 5
      - 6
+     - 6
 
-Run: ``signoff sim signoff/phoqlna.toml rf noise tune --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --at band=0,1,2,3``, 2026-12-24, extracted core.
+Run: ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit 9230249, 2026-12-24, extracted core (searched codes as printed by the ``rf`` bench). Hot and cold corners of one process search the same code, because the search runs at 27 C and 1.2 V.

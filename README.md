@@ -36,29 +36,34 @@ The drawn core (`core`) holds both banks, their switches and the cascode stage w
 
 ## Results
 
-The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/run` on a clean clone, 2026-12-24, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). The drawn core (both banks, their switches and the cascode stage) is simulated as extracted by the sign-off; the follower, bias, decoupler, pads, detector, comparator and logic are schematic leaves with estimated wire loads. The band is the worst one for each figure. AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner, and that code lies between 1 and 6 at every band and corner.
+The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/run` on a clean clone of commit 9230249, 2026-12-24, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). The drawn core (both banks, their switches and the cascode stage) is simulated as extracted by the sign-off; the follower, bias, decoupler, pads, detector, comparator and logic are schematic leaves. The band is the worst one for each figure. AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner. That code is 3 at every band at tt, 1 or 2 at the slow corners and 5 or 6 at the fast ones, so it lies between 1 and 6 at every band and corner.
 
 | row | limit | tt | worst over the corners | netlist | status |
 |---|---|---|---|---|---|
 | gain from the pad | at least 10 dB | 15.8 to 20.5 dB | 12.9 dB (ff_hot, band 3) | extracted core | met |
 | hr3 | at least 25 dB | 34.3 to 39.4 dB | 32.9 dB (ff_hot, band 3) | extracted core | met |
 | s11 | at most -8 dB | -10.8 to -12.0 dB | -9.14 dB (ss_cold, band 0) | extracted core | met |
-| nf | at most 5.0 dB | 3.53 to 3.56 dB | 4.93 dB (ss_hot, band 3) | extracted core | met |
+| nf | at most 5.0 dB | 3.53 to 3.56 dB | 4.96 dB (ss_hot, band 1) | extracted core | met |
 | nf at tt (stretch) | at most 3.5 dB | 3.56 dB | | extracted core | missed |
-| Rollett K, with the package model | above 1 | at least 1.45 | 1.39 (ff_cold, band 0) | extracted core | met |
-| abs(delta), with the package model | below 1 | at most 0.61 | 0.63 (ff_cold, band 0) | extracted core | met |
+| Rollett K, with the package model | above 1 | at least 1.49 | 1.42 (ff_cold, band 0) | extracted core | met |
+| abs(delta), with the package model | below 1 | at most 0.57 | 0.60 (ff_cold, band 1) | extracted core | met |
 | receive power | at most 12 mW at tt | 7.49 mW | | extracted core | met |
 | saturation headroom | at least 0 mV | 267 mV | 166 mV (ff_hot) | extracted core | met |
 | fine span | at least 14% | 12.4% | 11.8% (ff_hot, band 0) | extracted core | pending |
-| fine step | at most 2% | 1.79 to 1.85% | 1.91% (ss_cold, band 0) | extracted core | met |
-| trim tone backoff | at least 6 dB | 10.9 to 11.3 dB | 8.0 dB (ss_cold, band 3) | extracted core | met |
-| resolve, 8 samples | 0 wrong decisions | 0 | 1 or 2 in every sample at ss_cold before the switches were widened; 0 after, in 2 samples each at ss_cold and ff_hot (`signoff sim signoff/phoqlna.toml resolve --corner ss_cold` and `--corner ff_hot`, `--samples 2`, 2026-12-24) | schematic detector behind the extracted chain's levels | not yet run in CI |
-| centre after the on-chip trim, 830 MHz | at most 3% | 1.05% (code 3) | 1.39% (ss, code 1) | extracted core | met |
-| centre at the reset code (stretch) | none | 0.76% | 4.06% | extracted core | printed |
+| fine step | at most 2% | 1.79 to 1.85% | 1.92% (ss_cold, band 0) | extracted core | met |
+| trim tone backoff | at least 6 dB | 10.7 to 11.2 dB | 8.0 dB (ss_cold, band 3) | extracted core | met |
+| resolve, 8 samples | 0 wrong decisions | 0 | 0 in all 40 samples; least 3% step 7.3 mV and greatest droop over 1.4 us 0.71 mV (ff_hot) | schematic detector behind the extracted chain's levels | met |
+| centre after the on-chip trim, 830 MHz | at most 3% | 1.05% (code 3) | 1.39% (ss_cold, code 1) | extracted core | met |
+| centre at the reset code (stretch) | none | 0.76% | 4.06% (ss_hot) | extracted core | printed |
 | receive gain after trim | at least 10 dB at tt | 17.6 dB | | extracted core | met |
+| model centre after trim | at most 3% | 0.98 to 1.29% | 1.55% (ff_hot, band 2, 1.08 V) | model fitted to the extracted core | met |
+| model gain against the chain | at most 1 dB | 0.05 to 0.13 dB | 0.15 dB (ss_hot, band 0, 1.08 V) | model against the extracted core | met |
+| logic bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL | met |
+| trim logic flow | 0 violations, slack at least 0 | 0 violations; setup 10.7 / 11.5 ns, hold 0.195 / 0.117 ns (slow / fast) | | routed trim logic | met |
+| iip3 (stretch) | at least -12 dBm | -23.8 dBm | | extracted core | missed |
 | core_hr3 (core alone) | at least 25 dB | | 32.4 dB (ff_cold, band 3) | extracted core | met |
 
-The core alone is judged by `signoff run signoff/phoqlna_core.toml`, with zero DRC errors and an LVS match. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. Both planted faults (gate feed short, trim code left out of reset) were caught. That run took 4475 s and ended SIGNOFF FAIL on resolve at ss_cold. The detector's switches have since been widened, the resolve bench runs its transient from the stage's output; a clean-clone run of the present tree has not been made. The rows of the model, the logic bench and the flow are not built yet (see signoff/pending). Only SIGNOFF PASS from `signoff run` is signed off.
+The core alone is judged by `signoff run signoff/phoqlna_core.toml` in the same run, which ended SIGNOFF PASS with zero DRC errors and an LVS match. The models configuration ended SIGNOFF OPEN, because fine_span stands on signoff/pending. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The three planted faults of the models configuration (gate feed short, band line 1 capacitor typed short, trim code left out of reset) and the layout fault of the core were caught. CI printed a wall time of 1772 s. Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Use
 

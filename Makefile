@@ -10,7 +10,7 @@ all: build
 build: netlist logic layout
 
 sim: build
-	@echo "make sim: the trim bench at tt, from the schematic leaves and the core's schematic"
+	@echo "make sim: the trim bench at tt, with the core as extracted and the other cells from their schematics"
 	@echo "make sim: a 2.25 us transient of the whole macro trimming itself at 830 MHz, then an .ac at the stored code"
 	@echo "make sim: about 13 minutes on one core, silent until the figures below"
 	signoff sim signoff/phoqlna.toml trim --corner tt --out build/sim

@@ -17,7 +17,7 @@ vcode1 fine_code1 0 {code_bit1*vdd}
 vcode2 fine_code2 0 {code_bit2*vdd}
 vband_f0 band_f0 0 {f0}
 rband_f0 band_f0 0 1meg
-xrx rf_in lg rf_out vdd 0 0 iref band0 band1 fine_code0 fine_code1 fine_code2
+xrx rf_in lg rf_out vdd 0 0 0 iref band0 band1 fine_code0 fine_code1 fine_code2
 + det_en track_a track_b cmp_clk cmp_out phoqlna_rx
 rdet_en det_en 0 100
 rtrack_a track_a 0 100

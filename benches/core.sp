@@ -77,7 +77,7 @@ xcore rf_in lg out iref band_line1 band_line2 band_line3
 + fine_band1_1 fine_band1_2 fine_band1_3 fine_band1_4 fine_band1_5 fine_band1_6 fine_band1_7
 + fine_band2_1 fine_band2_2 fine_band2_3 fine_band2_4 fine_band2_5 fine_band2_6 fine_band2_7
 + fine_band3_1 fine_band3_2 fine_band3_3 fine_band3_4 fine_band3_5 fine_band3_6 fine_band3_7
-+ vdd 0 0 core
++ vdd 0 0 0 core
 
 * corner readback for the code search
 bcorner_temp corner_temp 0 v=temper

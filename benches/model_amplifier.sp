@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 iref vdd iref 100u
 vdrive lg 0 dc 0 ac 1
 
-xcore 0 lg stage_out iref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 core
+xcore 0 lg stage_out iref 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 0 0 core
 xbias iref 0 bias
 xdecap vdd 0 decap
 xfollower stage_out iref rf_out vdd 0 follower

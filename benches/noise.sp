@@ -1,15 +1,8 @@
 noise bench: noise figure at the searched code
-* the source resistor is held at 290 k, so nf follows the standard definition
 .include ../spice/rx.sp
 .include include/rx_fixture.sp
 .include include/rx_idle.sp
 vtone tone 0 0
 .include include/code_search.sp
-.control
-destroy all
-noise v(rf_out) vsource lin 1 $target_hz $target_hz
-setplot noise1
-let nf_db = 20*log10(inoise_spectrum) - 10*log10(4*1.380649e-23*290*50)
-echo "nf_db = $&nf_db"
-.endc
+.include include/nf_figure.sp
 .end

@@ -2,7 +2,6 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
@@ -10,32 +9,50 @@ import ngspice_deck
 
 FOLDER = Path(os.environ["SIGNOFF_DIR"])
 BANDS = [0, 1, 2, 3]
-# nanohenry, finer on vss_rf where pad hr3 crosses its limit
+# nanohenry, finer on the returns around their reference
 SWEEPS = {
-    "vss_rf": [0, 0.025, 0.05, 0.075, 0.1, 0.15, 0.2, 0.3, 0.5, 1],
-    "vdd": [0, 0.2, 0.5, 1, 2],
-    "vss": [0, 0.2, 0.5, 1, 2],
+    "rf_in": [0.25, 0.5, 0.75, 1],
+    "lg": [0.5, 1, 1.5, 2],
+    "vdd": [0.5, 1, 1.5, 2],
+    "vss": [0.25, 0.5, 1, 1.5, 2],
+    "vss_rf": [0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.75, 1],
+    "vss_in": [0, 0.1, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.75, 1],
 }
-POINT_FIGURES = ["searched_code", "gain_db", "s11_db", "hr3_pad_db", "hr3_source_db"]
+POINT_FIGURES = ["searched_code", "gain_db", "s11_db", "hr3_db"]
 STABILITY_FIGURES = ["k_min", "delta_max"]
-JOBS = 2
+# points of sp dec 100 10e6 20e9
+SWEEP_POINTS = 331
 
 root = Path.cwd()
 
 
-def package_model():
-    text = (root / "benches/stability.sp").read_text()
-    found = re.search(r"(?m)^\.param lbond=([\d.]+)n lbond_rf=([\d.]+)n\s*$", text)
-    if not found:
-        sys.exit("package bench: benches/stability.sp no longer states its package as .param lbond=...n lbond_rf=...n")
-    return {"vdd": float(found[1]), "vss": float(found[1]), "vss_rf": float(found[2])}
+def jobs():
+    text = os.environ.get("PACKAGE_JOBS", "2")
+    if not text.isdigit() or int(text) < 1:
+        sys.exit(f"package bench: PACKAGE_JOBS must be a whole number of at least 1, not '{text}'")
+    return int(text)
 
 
-def limit(rows, name):
-    for row in rows:
-        if row["name"] == name and "min" in row:
-            return row["min"]
-    sys.exit(f"package bench: no lower limit for row {name} in signoff/phoqlna.limits.toml")
+def reference_package():
+    path = root / "benches/include/package.sp"
+    text = path.read_text()
+    if not re.search(r"(?m)^\.param bond_rf_in=", text):
+        sys.exit(f"package bench: {path} no longer states its bond wires as .param bond_rf_in=... bond_lg=... in nanohenry")
+    params = {}
+    for line in re.findall(r"(?m)^\.param (bond_.*)$", text):
+        params.update(re.findall(r"(\w+)=(\S+)", line))
+
+    def resolve(name):
+        value = params.get(name, "")
+        inner = re.fullmatch(r"\{(\w+)\}", value)
+        if inner:
+            value = params.get(inner[1], "")
+        try:
+            return float(value)
+        except ValueError:
+            sys.exit(f"package bench: {path} gives no number of nanohenry for {name}")
+
+    return {pin: resolve(f"bond_{pin}") for pin in [*SWEEPS, "logic"]}
 
 
 def label(nanohenry):
@@ -43,25 +60,36 @@ def label(nanohenry):
 
 
 def simulate(band, point):
-    folder = FOLDER / f"band{band}_{'_'.join(f'{pin}_{label(value)}' for pin, value in point)}"
+    name = "_".join(f"{pin}_{label(value)}" for pin, value in point) or "reference"
+    folder = FOLDER / f"band{band}_{name}"
     folder.mkdir(exist_ok=True)
-    inductors = " ".join(f"l{pin}={value}n" for pin, value in point)
     log = ngspice_deck.simulate(folder, "package", "point", [
         f'.include "{os.environ["SIGNOFF_HEADER"]}"',
         f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-        f".param band={band}",
-        f".param {inductors}",
         f'.include "{root}/spice/rx.sp"',
-        f'.include "{root}/benches/package_board.sp"',
-        # klu solver, a sixth faster on the whole chain
+        f'.include "{root}/benches/include/board.sp"',
+        f'.include "{root}/benches/include/package.sp"',
+        f'.include "{root}/benches/include/rx_idle.sp"',
+        f".param band={band}",
+        *[f".param bond_{pin}={value}" for pin, value in point],
+        "vtone tone 0 0",
+        "",
+        "* both ports open for the code search, which drives rf_in from the board's own source",
+        "vport1 rf_in 0 dc 0 ac 0 portnum 1 z0 1e12",
+        "vport2 rf_out vss_pad dc 0 ac 0 portnum 2 z0 1e12",
+        ".csparam rbase=50",
+        "",
+        "* klu solver, a sixth faster on the whole chain",
         ".option klu",
         f'.include "{root}/benches/include/code_search.sp"',
-        f'.include "{root}/benches/package.sp"',
+        f'.include "{root}/benches/include/pad_figures.sp"',
+        "",
+        f'.include "{root}/benches/include/fine_sparams.sp"',
     ])
     figures = {name: ngspice_deck.value(log, name, "package") for name in POINT_FIGURES}
 
     files = [str(folder / f"fine{code}.s2p") for code in range(8)]
-    done = subprocess.run([sys.executable, str(root / "tools/kdelta.py"), "--points", "301", *files],
+    done = subprocess.run([sys.executable, str(root / "tools/kdelta.py"), "--points", str(SWEEP_POINTS), *files],
                           capture_output=True, text=True)
     (folder / "kdelta.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -70,20 +98,19 @@ def simulate(band, point):
     return figures
 
 
-model = package_model()
-rows = tomllib.loads((root / "signoff/phoqlna.limits.toml").read_text()).get("spec", [])
-hr3_limit = limit(rows, "hr3")
-k_limit = limit(rows, "k_factor")
+reference = reference_package()
+workers = jobs()
 
-# every pin in turn, the others at the stability bench's package
+# every pin in turn, the others at the reference package
+sweeps = {pin: sorted({*values, reference[pin]}) for pin, values in SWEEPS.items()}
 points = {}
-for pin, values in SWEEPS.items():
+for pin, values in sweeps.items():
     for value in values:
-        point = tuple(sorted({**model, pin: value}.items()))
+        point = () if value == reference[pin] else ((pin, value),)
         points.setdefault(point, []).append((pin, value))
 
 results = {}
-with ThreadPoolExecutor(JOBS) as pool:
+with ThreadPoolExecutor(workers) as pool:
     runs = {pool.submit(simulate, band, point): (band, point) for point in points for band in BANDS}
     done, pending = wait(runs, return_when=FIRST_EXCEPTION)
     for run in pending:
@@ -91,28 +118,14 @@ with ThreadPoolExecutor(JOBS) as pool:
     for run in done:
         results[runs[run]] = run.result()
 
-for pin, value in model.items():
-    print(f"model_{pin}_nh = {value!r}")
+for pin, value in reference.items():
+    print(f"reference_{pin}_nh = {value!r}")
 
-for point, sweeps in points.items():
-    for pin, value in sweeps:
-        name = f"{pin}_{label(value)}"
+for point, members in points.items():
+    for pin, value in members:
         for band in BANDS:
             for figure, number in results[band, point].items():
-                print(f"{figure}_{name}_band{band} = {number!r}")
-        print(f"k_min_{name} = {min(results[band, point]['k_min'] for band in BANDS)!r}")
+                print(f"{figure}_{pin}_{label(value)}_band{band} = {number!r}")
 
-# the greatest vss_rf that holds, together with every smaller value of the sweep
-greatest = None
-for value in SWEEPS["vss_rf"]:
-    point = tuple(sorted({**model, "vss_rf": value}.items()))
-    misses = [f"band {band}" for band in BANDS
-              if results[band, point]["hr3_pad_db"] < hr3_limit or not results[band, point]["k_min"] > k_limit]
-    if misses:
-        print(f"vss_rf first misses at {value:g} nH, at {', '.join(misses)}")
-        break
-    greatest = value
-if greatest is None:
-    print("vss_rf: no value of the sweep holds pad hr3 and k at every band")
-else:
-    print(f"vss_rf_max_nh = {greatest!r}")
+# last, so that a cut log shows as unfinished
+print(f"package_runs = {len(results)}")

@@ -7,22 +7,47 @@ from pathlib import Path
 
 from sweep_table import TableError, list_rows, number, read_config
 
-PINS = ["vss_rf", "vdd", "vss"]
+PINS = ["rf_in", "lg", "vdd", "vss", "vss_rf", "vss_in"]
 BANDS = ["0", "1", "2", "3"]
-COLUMNS = ["searched_code", "gain_db", "s11_db", "k_min", "hr3_pad_db", "hr3_source_db"]
-FIGURES = COLUMNS + ["delta_max"]
+FIGURES = ["searched_code", "gain_db", "s11_db", "hr3_db", "k_min", "delta_max"]
+HR3_ROW = "package_hr3"
+K_ROW = "k_factor"
 POINT = re.compile(rf"^(?P<figure>{'|'.join(FIGURES)})_(?P<pin>{'|'.join(PINS)})_(?P<value>\d+(?:p\d+)?)n_band(?P<band>\d)$")
 FIGURE_LINE = re.compile(r"(?m)^(\S+) = (\S+)$")
-MISS_LINE = re.compile(r"(?m)^vss_rf first misses at (\S+) nH, at (.+)$")
-NONE_LINE = "vss_rf: no value of the sweep holds pad hr3 and k at every band"
+
+PIN_ROLES = {
+    "rf_in": "input, board side of the coil",
+    "lg": "gate side of the input loop, far end of the board coil",
+    "vdd": "supply",
+    "vss": "stage, bias, decoupling, follower, detector, comparator and decoder, and the mixer load",
+    "vss_rf": "gate bank, the core's substrate and the ESD diodes of both rf pads",
+    "vss_in": "cp bank",
+}
 
 TEXT = """\
 Package sweep
 =============
 
-The input network returns through its own ground pin ``vss_rf``, and the stage, follower, detector, comparator and logic return through ``vss``. The specification's gain, HR3, S11 and NF rows are read at the pads with ideal grounds. Its stability rows are judged with the package model of the stability bench, which puts {model_vdd} nH in series with ``vdd``, {model_vss} nH with ``vss`` and {model_vss_rf} nH with ``vss_rf``. The package sweep takes the inductance of each of these pins in turn over the values of the tables below, with the other two at that model.
+The macro returns its input loop through two ground pins of its own. The cp bank, on the source side of the loop, returns through ``vss_in``, while the gate bank, the core's substrate and the ESD diodes of both rf pads return through ``vss_rf``. The stage and the other blocks return through ``vss``.
 
-At every point and band the fine code is searched again by the gain from the 50 ohm source at the band target, at 27 C and 1.2 V, as a part is trimmed in its package. The figures are then read at the corner.
+The testbenches of the package place a bond wire between every board node and its pad, with the inductances of the table below. In this reference package ``rf_in`` and ``vss`` have two wires each, and both input returns are down-bonds to the exposed pad. The board coil for the package is placed between the board nodes ``rf_in`` and ``lg``, and the mixer input is a 0.5 pF load from ``rf_out`` to the ``vss`` pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Bond wire (nH)
+     - Connects
+{reference}
+
+The sweep takes the bond inductance of each of the six pins in turn over the values below, with every other pin at the reference package. At every point and band the fine code is searched again by the gain from the 50 ohm source at the band target, at 27 C and 1.2 V, as a part is trimmed in its package. The figures are then read at the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Values (nH)
+{values}
 
 .. list-table::
    :header-rows: 1
@@ -32,26 +57,27 @@ At every point and band the fine code is searched again by the gain from the 50 
    * - Code
      - the searched fine code
    * - Gain
-     - pad gain v(rf_out)/v(rf_in) at the band target
+     - pin-frame gain v(rf_out)/v(rf_in) at the band target, with ``rf_in`` on the board side of its bond
    * - S11
-     - input reflection at the band target from the 50 ohm source
+     - input reflection at the ``rf_in`` pin at the band target, from the 50 ohm source
+   * - HR3
+     - pin-frame gain at the band target over the same at three times the target
    * - K
-     - Rollett K, least over 10 MHz to 10 GHz and the eight fine codes, with 50 ohm ports and port 2 held at the output's dc level
-   * - Pad HR3
-     - pad gain at the band target over pad gain at three times the target
-   * - Source HR3
-     - the same ratio for the gain from the source, 2 v(rf_out)/v(emf)
+     - Rollett K, least over 10 MHz to 20 GHz and the eight fine codes, with port 1 at the ``rf_in`` pin in place of the source, 50 ohm ports and port 2 held at the output's dc level
+   * - Delta
+     - magnitude of the S-parameter determinant, greatest over the same sweep
 
-Greatest vss_rf inductance
---------------------------
+Greatest inductance
+-------------------
 
-The cp bank and the ``vss_rf`` return resonate near three times the band target, so pad HR3 falls fast with the ``vss_rf`` inductance, while the rejection seen from the source falls more slowly. The table gives the greatest ``vss_rf`` inductance of the sweep at which pad HR3 stays at {hr3_limit:g} dB or more and K above {k_limit:g} at every band, as they do at every smaller value. The first miss is the next value of the sweep, with the bands that miss there.
+For each pin and corner the table gives the greatest inductance of the sweep at which HR3 stays at {hr3_limit:g} dB or more and K above {k_limit:g} at every band, as they do at every smaller value of the sweep. The first miss is the next value, with the bands that miss there. A greatest value of none means that the least value of the sweep misses already, and a first miss of none that every value holds.
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Greatest vss_rf (nH)
+   * - Pin
+     - Corner
+     - Greatest (nH)
      - First miss
 {greatest}
 
@@ -60,7 +86,7 @@ The cp bank and the ``vss_rf`` return resonate near three times the band target,
 Summary
 -------
 
-Each cell holds the worst of the four bands, which is the least K over all 32 codes, the greatest S11 and the least HR3.
+Each cell holds the worst of the four bands, which is the least K over all 32 codes, the greatest S11, the least HR3 and the least gain.
 
 {summary}
 
@@ -94,6 +120,15 @@ def read_run(folder):
             raise TableError(f"{log}: not a number in {name} = {value}")
         if not math.isfinite(figures[name]):
             raise TableError(f"{log}: {name} not finite")
+    if "package_runs" not in figures:
+        raise TableError(f"{log}: no package_runs line, so the sweep did not finish")
+
+    reference = {}
+    for pin in PINS + ["logic"]:
+        name = f"reference_{pin}_nh"
+        if name not in figures:
+            raise TableError(f"{log}: no {name}")
+        reference[pin] = figures[name]
 
     points = {pin: {} for pin in PINS}
     for name, value in figures.items():
@@ -101,42 +136,38 @@ def read_run(folder):
         if match:
             points[match["pin"]].setdefault(nanohenry(match["value"]), {})[match["figure"], match["band"]] = value
     for pin, values in points.items():
-        if not values:
-            raise TableError(f"{log}: no figures for {pin}")
+        if reference[pin] not in values:
+            raise TableError(f"{log}: the {pin} sweep leaves out its reference of {reference[pin]:g} nH")
         for value, cells in values.items():
             for figure in FIGURES:
                 for band in BANDS:
                     if (figure, band) not in cells:
                         raise TableError(f"{log}: no {figure} for {pin} at {value:g} nH, band {band}")
 
-    model = {}
-    for pin in PINS:
-        name = f"model_{pin}_nh"
-        if name not in figures:
-            raise TableError(f"{log}: no {name}")
-        model[pin] = figures[name]
-        if model[pin] not in points[pin]:
-            raise TableError(f"{log}: the {pin} sweep leaves out its package model of {model[pin]:g} nH")
-
-    miss = MISS_LINE.search(text)
-    if "vss_rf_max_nh" in figures:
-        greatest = figures["vss_rf_max_nh"]
-        if greatest not in points["vss_rf"]:
-            raise TableError(f"{log}: vss_rf_max_nh of {greatest:g} nH is not a value of the sweep")
-        if miss is None and greatest != max(points["vss_rf"]):
-            raise TableError(f"{log}: no first miss above {greatest:g} nH")
-    elif NONE_LINE in text:
-        greatest = None
-        if miss is None:
-            raise TableError(f"{log}: no first miss")
-    else:
-        raise TableError(f"{log}: neither vss_rf_max_nh nor a line that no value holds")
-    first_miss = f"{miss[1]} nH, {miss[2]}" if miss else "none"
-    return {"corner": corner, "points": points, "model": model, "greatest": greatest, "first_miss": first_miss}
+    # the reference point is printed under every pin, so its copies must agree
+    first = points[PINS[0]][reference[PINS[0]]]
+    for pin in PINS[1:]:
+        if points[pin][reference[pin]] != first:
+            raise TableError(f"{log}: the reference point differs between the {PINS[0]} and {pin} sweeps")
+    return {"corner": corner, "reference": reference, "points": points}
 
 
-def misses(figures, hr3_limit, k_limit):
-    return any(figures["hr3_pad_db", band] < hr3_limit or not figures["k_min", band] > k_limit for band in BANDS)
+def missed_bands(cells, hr3_limit, k_limit):
+    return [band for band in BANDS if cells["hr3_db", band] < hr3_limit or not cells["k_min", band] > k_limit]
+
+
+def band_list(bands):
+    return f"band {bands[0]}" if len(bands) == 1 else f"bands {', '.join(bands)}"
+
+
+def greatest(values, hr3_limit, k_limit):
+    held = None
+    for value, cells in sorted(values.items()):
+        missed = missed_bands(cells, hr3_limit, k_limit)
+        if missed:
+            return held, f"{value:g} nH, {band_list(missed)}"
+        held = value
+    return held, "none"
 
 
 def table(header, cells):
@@ -151,10 +182,10 @@ def summary_table(run):
                 f"``{pin}``", f"{value:g}",
                 number(min(figures["k_min", band] for band in BANDS)),
                 number(max(figures["s11_db", band] for band in BANDS)),
-                number(min(figures["hr3_pad_db", band] for band in BANDS)),
-                number(min(figures["hr3_source_db", band] for band in BANDS)),
+                number(min(figures["hr3_db", band] for band in BANDS)),
+                number(min(figures["gain_db", band] for band in BANDS)),
             ])
-    return table(["Pin", "Inductance (nH)", "K", "S11 (dB)", "Pad HR3 (dB)", "Source HR3 (dB)"], cells)
+    return table(["Pin", "Inductance (nH)", "K", "S11 (dB)", "HR3 (dB)", "Gain (dB)"], cells)
 
 
 def band_table(points):
@@ -162,37 +193,45 @@ def band_table(points):
     for value, figures in sorted(points.items()):
         for band in BANDS:
             cells.append([f"{value:g}", band, f"{figures['searched_code', band]:.0f}"]
-                         + [number(figures[figure, band]) for figure in COLUMNS[1:]])
-    return table(["Inductance (nH)", "Band", "Code", "Gain (dB)", "S11 (dB)", "K", "Pad HR3 (dB)", "Source HR3 (dB)"], cells)
+                         + [number(figures[figure, band]) for figure in ["gain_db", "s11_db", "hr3_db", "k_min", "delta_max"]])
+    return table(["Inductance (nH)", "Band", "Code", "Gain (dB)", "S11 (dB)", "HR3 (dB)", "K", "Delta"], cells)
 
 
 def page(args):
     _, rows = read_config(args.config)
     try:
-        hr3_limit = rows["hr3"]["min"]
-        k_limit = rows["k_factor"]["min"]
+        hr3_limit = rows[HR3_ROW]["min"]
+        k_limit = rows[K_ROW]["min"]
     except KeyError as error:
         raise TableError(f"{args.config}: no lower limit in row {error}")
     runs = [read_run(folder) for folder in args.runs]
-    models = {tuple(sorted(run["model"].items())) for run in runs}
-    if len(models) != 1:
-        raise TableError("the runs do not share one package model")
-    model = runs[0]["model"]
+    if len({tuple(sorted(run["reference"].items())) for run in runs}) != 1:
+        raise TableError("the runs do not share one reference package")
+    if len({tuple((pin, tuple(sorted(run["points"][pin]))) for pin in PINS) for run in runs}) != 1:
+        raise TableError("the runs do not share one sweep")
+    reference = runs[0]["reference"]
+
+    reference_cells = [[f"``{pin}``", f"{reference[pin]:g}", PIN_ROLES[pin]] for pin in PINS]
+    reference_cells.append(["``iref``, ``band0``, ``band1``, ``fine_code0`` to ``fine_code2``",
+                            f"{reference['logic']:g}", "reference current and static logic"])
+    value_cells = [[f"``{pin}``", ", ".join(f"{value:g}" for value in sorted(runs[0]["points"][pin]))] for pin in PINS]
 
     greatest_cells = []
+    for pin in PINS:
+        for run in runs:
+            held, miss = greatest(run["points"][pin], hr3_limit, k_limit)
+            shown = "none" if held is None else f"{held:g}"
+            greatest_cells.append([f"``{pin}``", f"``{run['corner']}``", shown, miss])
+
+    missed = []
     for run in runs:
-        shown = f"{run['greatest']:g}" if run["greatest"] is not None else "none"
-        greatest_cells.append([f"``{run['corner']}``", shown, run["first_miss"]])
-    held = [run["greatest"] for run in runs]
-    if None in held:
-        conclusion = "At least one corner holds at no value of the sweep, so no ``vss_rf`` inductance can be stated."
-    else:
-        least = min(held)
-        conclusion = f"Over the corners run, the greatest ``vss_rf`` inductance that holds is {least:g} nH."
-    missed = [f"``{run['corner']}``" for run in runs if misses(run["points"]["vss_rf"][model["vss_rf"]], hr3_limit, k_limit)]
+        bands = missed_bands(run["points"]["rf_in"][reference["rf_in"]], hr3_limit, k_limit)
+        if bands:
+            missed.append(f"``{run['corner']}`` ({band_list(bands)})")
     if missed:
-        conclusion += (f" The stability bench's return of {model['vss_rf']:g} nH misses at {', '.join(missed)},"
-                       " so a package built to that model does not keep HR3 at the pads.")
+        conclusion = f"The reference package misses HR3 or K at {', '.join(missed)}."
+    else:
+        conclusion = "The reference package holds HR3 and K at every band and corner of the run."
 
     summaries, details = [], []
     for run in runs:
@@ -203,9 +242,8 @@ def page(args):
             details.append(f"{heading}\n{'~' * len(heading)}\n\n{band_table(run['points'][pin])}")
 
     return TEXT.format(
-        model_vdd=f"{model['vdd']:g}",
-        model_vss=f"{model['vss']:g}",
-        model_vss_rf=f"{model['vss_rf']:g}",
+        reference=list_rows(reference_cells),
+        values=list_rows(value_cells),
         hr3_limit=hr3_limit,
         k_limit=k_limit,
         greatest=list_rows(greatest_cells),

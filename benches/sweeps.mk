@@ -8,6 +8,7 @@ CROSSINGS := ss_cold ff_hot_low ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := rf tune op power resolve logic_smoke
 CROSSING_SIM = signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 -j $(SWEEP_JOBS) --corner
 PACKAGE_CORNERS ?= tt ss_cold ff_hot
+PACKAGE_JOBS ?= 2
 PACKAGE_SIM = signoff sim benches/package.toml package --samples 0 -j 1 --corner
 
 .PHONY: rules mc crossings package
@@ -45,14 +46,14 @@ crossings: build
 		crossings $(foreach corner,$(CROSSINGS),$(SWEEPS)/crossings/$(corner).log) || status=1; \
 	exit $$status
 
-# the driver runs two ngspice at a time; no page is written unless every corner ran
+# the driver runs PACKAGE_JOBS ngspice at a time, one corner after another; no page is written unless every corner ran
 package: build
 	rm -rf $(SWEEPS)/package
 	mkdir -p $(SWEEPS)/package
 	commit=$$(git log -1 --format=%h) && test -n "$$commit" || exit 1; \
 	start=$$(date +%s); \
 	for corner in $(PACKAGE_CORNERS); do \
-		$(PACKAGE_SIM) $$corner --out $(SWEEPS)/package/$$corner > $(SWEEPS)/package/$$corner.log 2>&1 || exit 1; \
+		PACKAGE_JOBS=$(PACKAGE_JOBS) $(PACKAGE_SIM) $$corner --out $(SWEEPS)/package/$$corner > $(SWEEPS)/package/$$corner.log 2>&1 || exit 1; \
 		tail -n 1 $(SWEEPS)/package/$$corner.log; \
 	done; \
 	python3 benches/package_table.py --config benches/package.toml --output doc/package.rst \

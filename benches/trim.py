@@ -45,8 +45,8 @@ tran = simulate("tran", header + [
     f'.model trim_tester_model d_cosim simulation="{root}/build/logic/trim_tester.so" delay=10p irreversible=2',
     ".control", "set num_threads=1", "set xtrtol=7",
     # trapezoidal steps of a tenth of a period pull the loop 3% low, a thirtieth 0.4%
-    # the code is stored near 2.09 us and read over the next 100 ns
-    f"tran {PERIOD / 30} 2.25u 0 {PERIOD / 30}",
+    # the code is stored near 1.95 us and read over the next 100 ns
+    f"tran {PERIOD / 30} 2.1u 0 {PERIOD / 30}",
     "meas tran stored_at when v(stored)=0.6 rise=1",
     "let window_start = stored_at + 50n",
     "let window_stop = window_start + 40*830e6^-1",

@@ -3,7 +3,7 @@
 module trim_tester #(
     parameter int BAND         = 1,
     parameter int RUNS         = 1,
-    parameter int START_CYCLES = 10,
+    parameter int START_CYCLES = 3,
     parameter int HOLD_CYCLES  = 20,
     parameter int UNTRIMMED    = 4
 ) (

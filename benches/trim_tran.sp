@@ -19,7 +19,7 @@ rclock clock_src clk 50
 vreset reset_src 0 pwl(0 0 40n 0 40.1n {vdd})
 rreset reset_src rst_n 50
 
-xmacro rf_in lg rf_out vdd 0 0 iref band0 band1 fine0 fine1 fine2
+xmacro rf_in lg rf_out vdd 0 0 0 iref band0 band1 fine0 fine1 fine2
 + clk rst_n trim_start trim_code0 trim_code1 trim_code2 done phoqlna
 xtester vdd 0 clk done trim_code0 trim_code1 trim_code2
 + band0 band1 trim_start fine0 fine1 fine2 stored trim_tester

@@ -482,21 +482,33 @@ for name, tabs in controls.items():
         rect("m3", min(t[0] for t in tabs), level, max(t[2] for t in tabs), level + 0.33)
     label("m2", name, tabs[0][0], 0.0, tabs[0][2], 0.5)
 
-# vss_rf rail and strap. Metal2 is left out under the control lines. The rail carries the whole loop
-# current between the banks at about 0.005 ohm a square, so the 60 to 150 um from the cp part to the
-# gate part cost 0.04 to 0.1 ohm, and the via arrays down to a switch about 0.01 ohm.
+# Ground rails: vss_in under the cp bank, vss_rf under the gate bank and the fine array, cut apart
+# between the banks so that the loop current leaves through both pins. Metal2 is left out under the
+# control lines. About 0.005 ohm a square, so the 60 to 150 um of the vss_rf rail from the gate band
+# lines to the fine array cost 0.04 to 0.1 ohm, and the via arrays down to a switch about 0.01 ohm.
 rail_left, rail_right = 0.0, core_right
-stack("m3", "tm2", rail_left, RAIL[0], rail_right, RAIL[1])
-rect("m1", rail_left, RAIL[0], rail_right, RAIL[1])
+split = (strap_left + 1.0, strap_left + 4.0)
+# vss_in keeps its Metal1 clear of the substrate ties below it, which stay on vss_rf
+IN_FLOOR = RAIL[0] + 1.8
+TIE_TOP = RAIL[0] + 1.1
+rails = [(rail_left, split[0], IN_FLOOR), (split[1], rail_right, RAIL[0])]
+for x1, x2, floor in rails:
+    stack("m3", "tm2", x1, RAIL[0], x2, RAIL[1])
+    rect("m1", x1, floor, x2, RAIL[1])
+rect("m1", rail_left, RAIL[0], split[1], TIE_TOP)
 edges = [rail_left] + [x for pair in sorted(keepouts) for x in (pair[0] - 0.5, pair[1] + 0.5)] + [rail_right]
 for x1, x2 in zip(edges[0::2], edges[1::2]):
-    if x2 - x1 > 0.6:
-        stack("m1", "m3", x1, RAIL[0] + 1.5, x2, RAIL[1] - 0.3)
+    for low, high, floor in rails:
+        left, right = max(x1, low), min(x2, high)
+        if right - left > 0.6:
+            stack("m1", "m3", left, max(RAIL[0] + 1.5, floor + 0.2), right, RAIL[1] - 0.3)
 x = rail_left + 1.0
 while x + 10.0 < rail_right:
     pcell("ptap1", x, RAIL[0] + 0.3, w="10u", l="0.78u")
     x += 12.0
-label("tm2", "vss_rf", strap_left, RAIL[0], strap_left + 8.0, RAIL[1])
+label("tm2", "vss_in", strap_left - 8.0, RAIL[0], split[0], RAIL[1])
+label("tm2", "vss_rf", split[1], RAIL[0], split[1] + 8.0, RAIL[1])
+
 
 # top-plate spurs and trunks
 def spur(box, top_y):

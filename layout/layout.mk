@@ -6,11 +6,13 @@ KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: build/layout/core.gds
 
-# klayout exits 0 when a script stops through SystemExit, so the file itself is checked
+# klayout exits 0 when a script stops through SystemExit, so the file itself is checked. The kit's
+# pcell library writes fixed file names in the temporary folder, so each run gets a folder of its own.
 build/layout/core.gds: layout/core.py cells/gen/core_table.py
 	mkdir -p build/layout
 	rm -f $@
-	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py; \
+		status=$$?; rm -rf "$$scratch"; exit $$status
 	test -s $@
 
 lvs: build/layout/core.gds cells/core.spice

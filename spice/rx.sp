@@ -1,7 +1,7 @@
 * receive chain of the macro, without the trim logic
 .include ../build/decode/bank_decode.spice
 
-.subckt phoqlna_rx rf_in lg rf_out vdd vss vss_rf iref band0 band1 fine_code0 fine_code1 fine_code2
+.subckt phoqlna_rx rf_in lg rf_out vdd vss vss_rf vss_in iref band0 band1 fine_code0 fine_code1 fine_code2
 + det_en track_a track_b cmp_clk cmp_out
 xpad_rf_in rf_in vdd vss_rf rf_pad
 xpad_lg lg vdd vss_rf rf_pad
@@ -12,13 +12,13 @@ xdecode band0 band1 fine_code0 fine_code1 fine_code2 band_line1 band_line2 band_
 + fine_band2_1 fine_band2_2 fine_band2_3 fine_band2_4 fine_band2_5 fine_band2_6 fine_band2_7
 + fine_band3_1 fine_band3_2 fine_band3_3 fine_band3_4 fine_band3_5 fine_band3_6 fine_band3_7 vdd vss bank_decode
 
-* banks and stage return through vss_rf, the stage's sources through vss
+* cp bank returns through vss_in, gate bank and substrate through vss_rf, stage sources through vss
 xcore rf_in lg stage_out iref band_line1 band_line2 band_line3
 + fine_base1 fine_base2 fine_base3 fine_base4 fine_base5 fine_base6 fine_base7
 + fine_band1_1 fine_band1_2 fine_band1_3 fine_band1_4 fine_band1_5 fine_band1_6 fine_band1_7
 + fine_band2_1 fine_band2_2 fine_band2_3 fine_band2_4 fine_band2_5 fine_band2_6 fine_band2_7
 + fine_band3_1 fine_band3_2 fine_band3_3 fine_band3_4 fine_band3_5 fine_band3_6 fine_band3_7
-+ vdd vss vss_rf core
++ vdd vss vss_rf vss_in core
 
 xbias iref vss bias
 xdecap vdd vss decap

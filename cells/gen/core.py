@@ -11,29 +11,31 @@ def control(line, element):
 
 
 fine_ports = [control(line, e) for line in FINE_LINES for e in range(1, 8)]
-ports = ["rf_in", "lg", "out", "bias", "band_line1", "band_line2", "band_line3", *fine_ports, "vdd", "vss", "vss_rf"]
+ports = ["rf_in", "lg", "out", "bias", "band_line1", "band_line2", "band_line3", *fine_ports, "vdd", "vss", "vss_rf", "vss_in"]
 lines = ["* drawn core: cascode stage, both banks and their switches",
          "* typed out by cells/gen/core.py from cells/gen/core_table.py", ""]
 lines.append(".subckt core " + " ".join(ports))
 
 
-def switch(name, drain, gate, w, fingers):
-    lines.append(f"XM{name} {drain} {gate} vss_rf vss_rf sg13_lv_nmos w={w}u l=0.13u ng={fingers} m=1")
+# every body on the substrate, vss_rf
+def switch(name, drain, gate, w, fingers, source="vss_rf"):
+    lines.append(f"XM{name} {drain} {gate} {source} vss_rf sg13_lv_nmos w={w}u l=0.13u ng={fingers} m=1")
 
 
-def band_bank(name, top, fixed, band_lines):
+def band_bank(name, top, fixed, band_lines, ground):
     for i, (w, l) in enumerate(fixed):
-        lines.append(f"XC{name}_fixed{i} {top} vss_rf cap_cmim w={w}u l={l}u m=1")
+        lines.append(f"XC{name}_fixed{i} {top} {ground} cap_cmim w={w}u l={l}u m=1")
     for n, ((w, l), (sw, fingers)) in enumerate(band_lines, 1):
         lines.append(f"XC{name}_line{n} {top} {name}_d{n} cap_cmim w={w}u l={l}u m=1")
-        switch(f"{name}_line{n}", f"{name}_d{n}", f"band_line{n}", sw, fingers)
+        switch(f"{name}_line{n}", f"{name}_d{n}", f"band_line{n}", sw, fingers, ground)
 
 
+# the source's own current at 3 f0 returns through vss_in, clear of the gate's reference
 lines.append("* cp bank")
-band_bank("cp", "rf_in", CP_FIXED, CP_LINES)
+band_bank("cp", "rf_in", CP_FIXED, CP_LINES, "vss_in")
 
 lines.append("* gate bank, band lines")
-band_bank("gate", "lg", GATE_FIXED, GATE_LINES)
+band_bank("gate", "lg", GATE_FIXED, GATE_LINES, "vss_rf")
 
 lines.append("* gate bank, fine elements of unit arrays, a half unit is two units in series")
 for e, element in enumerate(FINE, 1):

@@ -63,7 +63,7 @@ The sweep takes the bond inductance of each of the six pins in turn over the val
    * - HR3
      - pin-frame gain at the band target over the same at three times the target
    * - K
-     - Rollett K, least over 10 MHz to 20 GHz and the eight fine codes, with port 1 at the ``rf_in`` pin in place of the source, 50 ohm ports and port 2 held at the output's dc level
+     - Rollett K, least over 10 MHz to 20 GHz and the eight fine codes, with 50 ohm ports, port 1 at the ``rf_in`` pin in place of the source and port 2 across the mixer input (``rf_out`` to the ``vss`` pad), held at the output's dc level
    * - Delta
      - magnitude of the S-parameter determinant, greatest over the same sweep
 

@@ -37,7 +37,11 @@ Pins
    * - vss_rf
      - ground
      - 0 V
-     - return of both banks, both pads and the core's substrate; joined on the board to the source's ground by a short return
+     - return of the gate bank, both pads and the core's substrate, a down-bond to the exposed pad
+   * - vss_in
+     - ground
+     - 0 V
+     - return of the cp bank, a down-bond to the exposed pad beside rf_in
    * - iref
      - analog in
      - 100 uA into the pin
@@ -85,8 +89,10 @@ Operating conditions
      - -40 to 105 C
    * - source
      - 50 ohm
-   * - coil
+   * - coil at bare pads
      - 22 nH with a Q of 30 at the band centre, between rf_in and lg
+   * - coil in the reference package
+     - 20.6 nH within 2%, Q of 30, between the rf_in and lg pins
    * - load at rf_out
      - 0.5 pF (the mixer input)
    * - reference current
@@ -94,28 +100,78 @@ Operating conditions
    * - trim clock
      - 50 MHz
 
-Package model
--------------
+Package
+-------
 
-The input loop's current flows through both banks and returns through vss_rf, which must reach the source's ground by a very short path, because cp and that return resonate near three times the band target. The stability rows are judged with 0.5 nH in series with vdd and with vss and 0.05 nH with vss_rf.
+The specification's rows hold at bare pads with ideal grounds. The macro is also specified in a reference package, in which every pin has a bond wire. The input loop has a split return: the cp bank returns through ``vss_in``, the gate bank and the core's substrate through ``vss_rf``, and the stage and every other block through vss. The source's own current at 3 f0 then flows in ``vss_in`` and never under the gate's reference, so HR3 holds with ordinary down-bonds.
 
-.. list-table:: Greatest pin inductance, from the package sweep at tt, ss_cold and ff_hot
+.. list-table:: Reference package
    :header-rows: 1
 
    * - Pin
-     - Greatest inductance
-     - Worst figures at that inductance
-   * - vss_rf
-     - 0.05 nH (several parallel down-bonds or a bump to the paddle)
-     - pad HR3 26.2 dB, K 1.49, S11 -11.8 dB; at 0.1 nH pad HR3 falls to 21.6 dB
+     - Bond inductance
+     - Range held by the package rows
+   * - rf_in
+     - 0.5 nH, two wires
+     - 0.4 to 0.6 nH
+   * - lg
+     - 1.0 nH, in series with the coil
+     - 0.8 to 1.2 nH
    * - vdd
-     - 2 nH, the largest value swept
-     - K 1.26, S11 -9.2 dB, pad HR3 25.6 dB
+     - 1.0 nH
+     -
    * - vss
-     - 2 nH, the largest value swept
-     - K 1.24, S11 -8.7 dB, pad HR3 25.0 dB
+     - 0.5 nH, two wires
+     -
+   * - vss_rf and vss_in
+     - 0.2 nH each, down-bonds to the exposed pad
+     - HR3 holds up to 0.5 nH on each
+   * - iref and the logic pins
+     - 1.0 nH
+     -
 
-The rejection of the third harmonic seen from the source stays at 26 dB or more up to 0.3 nH on vss_rf. The sweep, its figures for every band and its run are in the package sweep page (``make package``).
+The board must provide the 50 ohm source at the rf_in pin, the coil between the rf_in and lg pins (20.6 nH within 2% with a Q of 30 for the reference package, 22 nH at bare pads), the exposed pad as the ground of the source and the coil, and 100 uA into iref. The coil for the package is shorter than the bare-pad coil by the package's own pull: the lg bond adds 1 nH to the loop, and the rf_in and ``vss_in`` bonds in series with cp raise its effective value. The mixer's 0.5 pF sits on chip at vss. The 8 pF decoupler between vdd and vss resonates with the package's 1.5 nH at 1.45 GHz, damped by 13 ohm, between band 0 and the third harmonic of band 3.
+
+The package rows read the pin frame, v(rf_out) over the board side of the rf_in bond, at the code that the search finds in the package. The figures below come from the same CI run as the Results.
+
+.. list-table:: Package rows
+   :header-rows: 1
+   :widths: 34 18 22 26
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst over the corners
+   * - gain from the rf_in pin, returns at 0.2 and 0.5 nH
+     - at least 10 dB
+     - 15.6 to 21.6 dB
+     - 13.4 dB (ff_hot, band 3, 0.2 nH)
+   * - HR3 in the pin frame, returns at 0.2 and 0.5 nH
+     - at least 25 dB
+     - 34.2 to 39.7 dB
+     - 34.0 dB (ss_hot, band 2, 0.5 nH)
+   * - S11 at the pin, rf_in bond at 0.4 and 0.6 nH
+     - at most -8 dB
+     - -11.0 to -17.0 dB
+     - -9.41 dB (ss_hot, band 0, 0.6 nH)
+   * - noise figure at the pin
+     - at most 5 dB
+     - 3.65 to 3.82 dB
+     - 5.34 dB (ss_hot, band 1), unmet
+   * - centre after the search, bonds and coil at both ends together
+     - at most 3%
+     - 0.00 to 1.12%
+     - 1.21% (ff_cold, band 1, low ends)
+   * - Rollett K, 32 codes, 10 MHz to 20 GHz
+     - above 1
+     - at least 3.29
+     - 2.72 (ff_cold, band 0)
+   * - abs(delta), same sweep
+     - below 1
+     - at most 0.871
+     - 0.884 (ss_hot, band 3)
+
+The specification's stability rows are judged in the reference package, with port 1 at the rf_in pin and port 2 across the mixer input, from rf_out to vss on chip. ``make package`` sweeps the bond of each pin in turn with the others at the reference package, and its page gives the greatest inductance of each pin that keeps HR3 and K at every band.
 
 Trim procedure
 --------------
@@ -173,7 +229,7 @@ Each tone sits at least 6 dB below the band's input 1 dB compression point at ev
 Results
 -------
 
-The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit 9230249, 2026-12-24, over the five corners (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C) and the four bands. The drawn core is simulated as extracted, and the follower, bias, decoupler, pads, detector, comparator and logic from their schematics. AC figures are read at the code that the search picks at 27 C and 1.2 V: 3 at tt, 1 or 2 at ss and 5 or 6 at ff.
+The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit a1c5f4a, 2026-12-24, over the five corners (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C) and the four bands. The drawn core is simulated as extracted, and the follower, bias, decoupler, pads, detector, comparator and logic from their schematics. The gain, HR3, S11 and noise rows are read at bare pads. AC figures are read at the code that the search picks at 27 C and 1.2 V: 3 at tt, 1 or 2 at ss and 5 or 6 at ff.
 
 .. list-table::
    :header-rows: 1
@@ -185,28 +241,28 @@ The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run
      - Worst over the corners
    * - gain from the pad to rf_out
      - at least 10 dB
-     - 15.8 to 20.5 dB
+     - 15.7 to 20.1 dB
      - 12.9 dB (ff_hot, band 3)
    * - HR3 at the pads
      - at least 25 dB
-     - 34.3 to 39.4 dB
-     - 32.9 dB (ff_hot, band 3)
+     - 34.3 to 39.1 dB
+     - 32.9 dB (ff_cold, band 3)
    * - S11
      - at most -8 dB
-     - -10.8 to -12.0 dB
-     - -9.14 dB (ss_cold, band 0)
+     - -9.5 to -10.8 dB
+     - -8.99 dB (ff_cold, band 1)
    * - noise figure
      - at most 5 dB
-     - 3.53 to 3.56 dB
-     - 4.96 dB (ss_hot, band 1)
-   * - Rollett K, package model, 32 codes
+     - 3.12 to 3.33 dB
+     - 4.65 dB (ss_hot, band 3)
+   * - Rollett K, reference package, 32 codes
      - above 1
-     - at least 1.49
-     - 1.42 (ff_cold, band 0)
-   * - abs(delta), package model, 32 codes
+     - at least 3.29
+     - 2.72 (ff_cold, band 0)
+   * - abs(delta), reference package, 32 codes
      - below 1
-     - at most 0.57
-     - 0.60 (ff_cold, band 1)
+     - at most 0.871
+     - 0.884 (ss_hot, band 3)
    * - receive power
      - at most 12 mW at tt
      - 7.49 mW
@@ -217,38 +273,40 @@ The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run
      - 166 mV (ff_hot)
    * - fine step
      - at most 2%
-     - 1.79 to 1.85%
-     - 1.92% (ss_cold, band 0)
+     - 1.76 to 1.80%
+     - 1.85% (ss_cold, band 0)
    * - trim tone backoff from P1dB
      - at least 6 dB
-     - 10.7 to 11.2 dB
+     - 10.6 to 11.3 dB
      - 8.0 dB (ss_cold, band 3)
    * - wrong trim decisions on a 3% step, 8 mismatch samples
      - 0
      - 0
-     - 0; least step 7.3 mV, greatest droop over 1.4 us 0.71 mV (ff_hot)
+     - 0; least step 5.9 mV (ss_hot), greatest droop over 1.4 us 0.76 mV (ff_hot)
    * - centre after the on-chip trim, 830 MHz
      - at most 3%
-     - 1.05%
-     - 1.39% (ss_cold)
+     - 1.26%
+     - 1.53% (ss_cold)
    * - receive gain after trim
      - at least 10 dB at tt
-     - 17.6 dB
+     - 17.4 dB
      -
    * - model centre after trim, 3 supplies
      - at most 3%
-     - 0.98 to 1.29%
-     - 1.55% (ff_hot, band 2, 1.08 V)
+     - 1.17 to 1.47%
+     - 1.47% (tt, band 3, 1.32 V)
    * - model pad gain against the extracted chain
      - at most 1 dB
-     - 0.05 to 0.13 dB
-     - 0.15 dB (ss_hot, band 0, 1.08 V)
+     - 0.04 to 0.09 dB
+     - 0.10 dB (ss_hot, band 0, 1.08 V)
    * - trim logic at 50 MHz, routed
      - 0 violations, slack at least 0
      - 0 violations
      - setup 10.7 ns, hold 0.117 ns (fast corner)
 
-The search keeps the code with the largest detected level at the target. The lower codes have a little more peak gain, so the trimmed code can sit one step from the code nearest the target (1.05% after trim against 0.76% at the reset code at tt), within the limit at every corner.
+The search keeps the code with the largest detected level at the target. The lower codes have a little more peak gain, so the trimmed code can sit one step from the code nearest the target (1.26% after trim against 0.51% at the reset code at tt), within the limit at every corner.
+
+The noise figure stays 0.35 dB inside its limit and S11 0.99 dB inside its limit at the worst corner, against margins of 0.3 dB and 1 dB aimed for.
 
 Unmet rows
 ----------
@@ -262,16 +320,18 @@ Unmet rows
      - Reason
    * - fine span
      - at least 14%
-     - 12.4% at tt, 11.8% at ff_hot band 0
+     - 11.9 to 12.3% at tt, 11.3% at ff_hot band 0
      - Seven steps of at most 2% reach 14% only if every step is exactly 2% at every corner, while the steps move by 3 to 5% between the slow and fast corners. Three attempts are recorded in the design failures.
-   * - noise figure at tt (stretch)
-     - at most 3.5 dB
-     - 3.53 dB
-     - switch and coil loss of the loop
+   * - package noise figure (the project's own row)
+     - at most 5 dB
+     - 5.34 dB at ss_hot band 1; 5.19 dB in the second of three attempts
+     - The rf_in and ``vss_in`` bonds in series with cp lower the series source resistance by 1.3 to 1.6 times. Raising it again with a smaller cp costs the bare-pad S11 at the fast corners. Three attempts are recorded in the design failures.
    * - IIP3 (stretch)
      - at least -12 dBm
      - -23.8 dBm
      - the high gate voltage gain of the series resonance compresses the stage early
+
+The stretch noise figure at tt (at most 3.5 dB) is now met, at 3.12 to 3.33 dB.
 
 Plots
 -----
@@ -292,4 +352,4 @@ The plots are generated by scripts/plots.py (``make plots``) from the sign-off r
 
 .. figure:: core_layout.png
 
-   Layout of the drawn core.
+   Layout of the drawn core: the cp bank on its ``vss_in`` rail at the left, the gate band lines, the fine array and the stage on the ``vss_rf`` rail.

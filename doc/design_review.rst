@@ -162,7 +162,7 @@ Review of the revised plan
      - cp and the bond wire of ``vss_rf`` resonate near 3 f0, so 0.5 nH takes pad HR3 to 6.4 dB at band 0.
      - serious
      - The gain, HR3, S11 and NF rows stay at the pads with ideal grounds. The datasheet requires a ``vss_rf`` return of at most 0.05 nH, and the stability rows use it.
-     - ``stability`` with that return, and ``make package``, which sweeps each pin's inductance and finds 0.05 nH as the greatest ``vss_rf`` return that keeps pad HR3 at 25 dB and K above 1 at every band.
+     - Withdrawn with the split return of D1. No package gives 0.05 nH, and the package rows now read the pin frame in a reference package with 0.2 nH on each return.
    * - P5
      - The additions bring CI near its 30 minutes.
      - moderate
@@ -173,3 +173,58 @@ Review of the revised plan
      - moderate
      - The spread of each band's tone over the corners is taken from the gain over corners, and the detector is sized for both ends.
      - ``resolve`` at both ends of each corner's level range, 8 samples at every corner. The high end misread at ``ss_cold`` until the detector's transmission gates were widened to 2 um / 4 um (Design failures).
+
+Review of the drawn core and of the package plan
+------------------------------------------------
+
+The drawn core was simulated in a package, one bench at one corner, and the plan for the package and the drawn leaves was then worked by hand. Figures in the last column come from the clean-clone ``.ci/run`` of commit a1c5f4a (2026-12-24, 1575 s) unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The gate is referred to ``vss_rf`` and the stage's source to vss, so the source's current at 3 f0 drops a voltage on the ``vss_rf`` return that reaches the gate-source voltage whole. On the extracted core at tt, 0.1 nH on ``vss_rf`` takes pad HR3 to 21.9 to 23.6 dB and 0.3 nH to -8.4 dB.
+     - serious
+     - The cp bank returns through its own pin ``vss_in``, with its switches' bodies on the substrate. The gate bank, the core's substrate and both pads stay on ``vss_rf``, and the stage on vss.
+     - ``package_hr3`` with both returns at 0.2 and at 0.5 nH, every band and corner: at least 33.99 dB. LVS of ``core`` and the fault ``cp_switch_return``.
+   * - D2
+     - Moving the stage's source onto ``vss_rf`` instead makes the shared return series feedback, and abs(S11) at the pin reaches +0.58 dB with 0.2 nH and +4.3 dB with 0.5 nH.
+     - serious
+     - Not taken. The split return of D1 keeps the stage's current in vss.
+     - ``k_factor`` and ``delta`` in the reference package, 32 codes, 10 MHz to 20 GHz: K at least 2.72, abs(delta) at most 0.884.
+   * - D3
+     - A single 1 nH rf_in bond in series with cp lowers R_st so far that NF and S11 cannot both hold in the package.
+     - serious
+     - Two bond wires on rf_in (0.5 nH, 0.4 to 0.6 nH) in the reference package, cp lowered 7.5% and the base fine switches doubled.
+     - ``package_s11`` with the rf_in bond at 0.4 and 0.6 nH: at most -9.41 dB. ``package_nf``: 5.34 dB at ``ss_hot`` band 1, on the pending list after three attempts (Design failures).
+   * - D4
+     - The 12 pF decoupler with 1.0 nH on vdd and 0.5 nH on vss resonates at 1.19 GHz, 11% above band 0.
+     - moderate
+     - 8 pF with a 13 ohm damping resistor, which resonates with the package's 1.5 nH at 1.45 GHz with a Q near 1.
+     - The package rows and ``k_factor`` in the reference package.
+   * - D5
+     - The corners already use codes 1 to 6 at bare pads, and the package pulls the centre down by about two codes.
+     - serious
+     - The datasheet gives a coil of 20.6 nH within 2% for the reference package, sized on the package's own pull.
+     - ``package_centre`` with the rf_in and lg bonds and the coil at both ends together: at most 1.21%. The package search uses codes 0 to 7 there, and 1 to 6 in the reference package itself.
+   * - D6
+     - In a package cp and its return pull the pad voltage down at 3 f0, so pad-frame HR3 reads 15 to 22 dB where the pin frame reads 33 to 39 dB.
+     - moderate
+     - Every package row reads the pin frame, with ``rf_in`` on the board side of its bond. The specification's rows stay at the pads.
+     - ``package_gain`` and ``package_hr3``.
+   * - D7
+     - The follower, bias, decoupler, pads, detector and comparator are simulated from their schematics, and the core's bench repeats the bias diode and the follower.
+     - moderate
+     - Every analog leaf drawn, each with its own configuration and row.
+     - Not built yet. Each leaf stands on the pending list, and so does the ``tool-analog-load-cells`` row.
+   * - D8
+     - NF was 4.96 dB at ``ss_hot`` band 1 and S11 -9.14 dB at ``ss_cold`` band 0, and CI took 1575 to 1772 s.
+     - moderate
+     - cp lowered 7.5% and the base fine switches doubled. The trim transient ends at 2.1 us, because the production tester starts its search three clock cycles after reset instead of ten.
+     - ``nf`` at most 4.65 dB (``ss_hot`` band 3, 0.35 dB inside the limit) and ``s11`` at most -8.99 dB (``ff_cold`` band 1, 0.99 dB inside). ``.ci/run`` printed 1575 s with the package rows added.

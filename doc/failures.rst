@@ -142,3 +142,21 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - The band line fault took 394 s of the CI run's 1852 s after every other check, with its 60 model runs two at a time
      - signoff gives each fault an equal share of the cores, and the model bench ran its six decks one after another.
      - The model bench runs its independent decks in pairs (input network beside amplifier, hold beside comparator).
+   * - NF at the pin of 4.52 dB at tt band 0 in the reference package, against 3.55 dB at bare pads (``package_noise`` at tt band 0, one bond at a time, 2026-12-24)
+     - The rf_in bond and the ``vss_in`` down-bond lie in the loop in series with cp, so cp looks 1.2 to 1.3 times larger and the series source resistance falls by up to 1.6 times. The rf_in bond alone took NF from 3.55 to 4.22 dB, both returns added 0.19 dB and the vss bonds 0.17 dB.
+     - Three attempts below. The ``package_nf`` row stays on the pending list.
+   * - Package NF, first attempt: cp lowered 10% gave 5.08 to 5.40 dB at ``ss_hot`` (``package_noise`` at ``ss_hot``, 2026-12-24)
+     - At band 0 the coil at 105 C gave 38% of the output noise and the three 3 um base switches that are on at code 3 gave 18%, against 32% from the source.
+     - Second attempt: the base switches doubled as well.
+   * - Package NF, second attempt: cp lowered 10% and the seven base switches doubled gave 4.95 to 5.19 dB at ``ss_hot``, but the bare-pad S11 fell to -8.48 dB at ``ff_cold`` band 1 (``rf``, ``noise``, ``tune`` and the package benches at every corner)
+     - At bands 1 to 3 the line 1 switch of the gate bank (16% at band 1) and the coil remain. The lower cp raises R_st at the fast corners, where it already sits above the loop loss, so their match falls short.
+     - Third attempt with cp lowered 5%.
+   * - Package NF, third attempt: cp lowered 5% with the doubled base switches gave 5.49 dB at ``ss_hot`` band 1, with bare-pad S11 at -9.53 dB and NF at 4.73 dB
+     - The bare-pad S11 at the fast corners and the package NF at ``ss_hot`` pull cp in opposite directions, and no value of cp holds both with the band switches as drawn.
+     - Kept: cp lowered 7.5% with the doubled base switches, which holds the bare-pad margins (NF 4.65 dB, S11 -8.99 dB) and leaves the package NF at 5.34 dB (CI run of commit a1c5f4a). The row is pending with its best figure of 5.19 dB.
+   * - K of 0.979 at 7.4 GHz at ``ff_cold`` band 0 in the reference package (``stability`` at ``ff_cold``, scratch run, 2026-12-24)
+     - Port 2 sat between ``rf_out`` and the board's ground, so its 50 ohm returned through the 0.5 nH vss bond while the follower and the mixer capacitance return through vss on chip. With the vdd, vss or return bonds removed in turn, K rose above 2, and with port 2 across the mixer input it is 2.7.
+     - Port 2 is placed across the mixer input, from ``rf_out`` to vss on chip, because no load of the product sits between ``rf_out`` and the board. K is now at least 2.72 over all codes, bands and corners.
+   * - The band line fault's build failed in a sign-off run with a missing ``/tmp/bondpad_code_pre.py`` (``make netlist layout`` in the fault copy, 2026-12-24)
+     - The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so two layout builds at once, as the fault copies run, remove each other's files.
+     - Each layout build runs with a temporary folder of its own (``TMPDIR``).

@@ -22,41 +22,43 @@ Capacitances are read by the ``bank`` bench at the band target with the coil lef
    * - 0
      - 1070
      - 4.93
-     - 7.34
-     - 7.1
-     - 0.987
-     - 1.294
-     - 2.35
+     - 6.84
+     - 7.95
+     - 0.998
+     - 1.297
+     - 1.66
    * - 1
      - 830
      - 3.82
-     - 9.67
-     - 6.8
-     - 1.693
-     - 2.241
-     - 2.25
+     - 8.99
+     - 7.70
+     - 1.704
+     - 2.243
+     - 2.06
    * - 2
      - 710
      - 3.27
-     - 11.85
-     - 6.3
-     - 2.362
-     - 3.152
-     - 1.81
+     - 10.99
+     - 7.13
+     - 2.373
+     - 3.154
+     - 1.73
    * - 3
      - 640
      - 2.95
-     - 13.63
-     - 5.9
-     - 2.949
-     - 3.955
-     - 1.53
+     - 12.63
+     - 6.71
+     - 2.960
+     - 3.956
+     - 1.48
 
-Run: ``signoff sim signoff/phoqlna.toml bank --corner tt --at band=0,1,2,3``, 2026-12-24, extracted core.
+Run: ``signoff sim signoff/phoqlna.toml bank --corner tt --at band=N`` for each band, 2026-12-24, extracted core of commit a1c5f4a.
 
-R_st sits near 1.1 times the loop loss at tt rather than the 1.4 of the plan. The cap corners move ``cp`` by about 9% either way, so R_st rises about 20% at the fast corners, where the match was short before, and falls at the slow ones, where the noise figure is highest.
+R_st sits near 1.2 to 1.5 times the loop loss (coil and the series resistance at ``lg``) at tt. The cap corners move ``cp`` by about 9% either way, so R_st rises about 20% at the fast corners, where the match is shortest, and falls at the slow ones, where the noise figure is highest. cp was 8% larger before the package work, which left 0.04 dB of NF margin at ``ss_hot``. The seven base fine switches are 6 and 8 um in two fingers, twice the earlier width, because at band 0 their channel noise was the largest on-chip share of the output noise. They add 11 fF at ``lg`` at code 0.
 
-The fixed part at ``lg`` at band 0 and code 0 is 0.987 pF on the extracted core, against 0.653 pF on the schematic without wire loads (the same run with ``--schematic``). Of it, the bank's own fixed capacitor is 27 fF, the pad and ESD about 0.16 pF, and the stage through the 2 pF dc block about 0.24 pF with the 152 um device. The rest is the off segments, the band lines and their routes.
+In the reference package the rf_in bond and the ``vss_in`` down-bond lie in series with cp, so cp looks 1.28 times larger at band 0 and 1.17 times at band 3, and R_st falls to about 0.8 to 1.1 times the loop loss. That is why the package NF at ``ss_hot`` stays above the bare-pad figure (see the datasheet).
+
+The fixed part at ``lg`` at band 0 and code 0 is 0.998 pF on the extracted core. Of it, the bank's own fixed capacitor is 27 fF, the pad and ESD about 0.16 pF, and the stage through the 2 pF dc block about 0.24 pF with the 152 um device. The rest is the off segments, the band lines and their routes.
 
 Searched codes
 --------------
@@ -97,4 +99,32 @@ Every AC bench searches the code at 27 C and 1.2 V of its process corner. The tu
      - 6
      - 6
 
-Run: ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit 9230249, 2026-12-24, extracted core (searched codes as printed by the ``rf`` bench). Hot and cold corners of one process search the same code, because the search runs at 27 C and 1.2 V.
+Run: ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit a1c5f4a, 2026-12-24, extracted core (searched codes as printed by the ``rf`` bench). Hot and cold corners of one process search the same code, because the search runs at 27 C and 1.2 V.
+
+In the reference package with the 20.6 nH coil, the code search lands one code higher at band 0 and the same elsewhere. With the rf_in and lg bonds and the coil at both ends of their ranges together, it reaches code 0 at the slow corners and code 7 at the fast ones, at bands 2 and 3, and the centre stays within 1.21% of the target (row ``package_centre``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band 0
+     - Band 1
+     - Band 2
+     - Band 3
+   * - tt
+     - 4
+     - 3
+     - 3
+     - 3
+   * - ss_cold and ss_hot
+     - 3
+     - 2
+     - 1
+     - 1
+   * - ff_cold and ff_hot
+     - 5
+     - 6
+     - 6
+     - 6
+
+Run: the same CI run, as printed by the ``package_rf`` bench with both returns at 0.2 nH.

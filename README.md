@@ -9,15 +9,14 @@ phoqlna is a hard-macro low-noise amplifier for a sub-GHz software-defined recei
  source                  |                              |
                      cp bank                       gate bank ---- dc block ---- common source + cascode --- follower --- rf_out
                   (band lines)               (band lines, 7 fine elements)       |  rppd load             |          (mixer, 0.5 pF)
-                     vss_rf                      vss_rf                          |  sources on vss        |
+                     vss_in                      vss_rf                          |  sources on vss        |
                                                      ^                         rppd gate feed            detector --- comparator
                                 band[1:0] ---- bank_decode (kit cells)         from the bias mirror      (a and b)       |
                                 fine_code[2:0] --+                                                                      v
                                                  +------------------------------ trim_search (SystemVerilog) <-- cmp_out
                                 fine[2:0], clk, rst_n, trim_start ----------------^    trim_code[2:0], done
 ```
-
-The drawn core (`core`) holds both banks, their switches and the cascode stage with its dc block and gate feed. A damped 12 pF decoupler sits between vdd and vss beside it.
+The drawn core (`core`) holds both banks, their switches and the cascode stage with its dc block and gate feed. A damped 8 pF decoupler sits between vdd and vss beside it. The input loop has a split return. The cp bank returns through its own pin `vss_in`, the gate bank and the core's substrate through `vss_rf`, and the stage through `vss`, so the source's own current at 3 f0 never flows under the gate's reference.
 
 ## Ports
 
@@ -27,7 +26,8 @@ The drawn core (`core`) holds both banks, their switches and the cascode stage w
 | lg | analog | coil pad, gate side of the loop (gate bank, dc block) |
 | rf_out | analog | follower output to the mixer input |
 | vdd, vss | supply | 1.08 to 1.32 V; vss is the return of the stage, follower, trim circuits and logic |
-| vss_rf | ground | return of both banks, both pads and the substrate of the core, joined on the board to the source's ground |
+| vss_rf | ground | return of the gate bank, both pads and the core's substrate |
+| vss_in | ground | return of the cp bank, beside rf_in |
 | iref | analog in | 100 uA reference current |
 | band0, band1 | in | band select, 0 = 1070 MHz to 3 = 640 MHz |
 | fine0 to fine2 | in | stored fine code, 4 before a part is trimmed |
@@ -36,34 +36,56 @@ The drawn core (`core`) holds both banks, their switches and the cascode stage w
 
 ## Results
 
-The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/run` on a clean clone of commit 9230249, 2026-12-24, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). The drawn core (both banks, their switches and the cascode stage) is simulated as extracted by the sign-off; the follower, bias, decoupler, pads, detector, comparator and logic are schematic leaves. The band is the worst one for each figure. AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner. That code is 3 at every band at tt, 1 or 2 at the slow corners and 5 or 6 at the fast ones, so it lies between 1 and 6 at every band and corner.
+The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/run` on a clean clone of commit a1c5f4a, 2026-12-24, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). The drawn core (both banks, their switches and the cascode stage) is simulated as extracted by the sign-off; the follower, bias, decoupler, pads, detector, comparator and logic are schematic leaves. The band is the worst one for each figure. The specification's gain, HR3, S11 and NF rows are read at bare pads with ideal grounds, and its stability rows in the reference package (see Package). AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner. That code is 3 at every band at tt, 1 or 2 at the slow corners and 5 or 6 at the fast ones, so it lies between 1 and 6 at every band and corner.
 
 | row | limit | tt | worst over the corners | netlist | status |
 |---|---|---|---|---|---|
-| gain from the pad | at least 10 dB | 15.8 to 20.5 dB | 12.9 dB (ff_hot, band 3) | extracted core | met |
-| hr3 | at least 25 dB | 34.3 to 39.4 dB | 32.9 dB (ff_hot, band 3) | extracted core | met |
-| s11 | at most -8 dB | -10.8 to -12.0 dB | -9.14 dB (ss_cold, band 0) | extracted core | met |
-| nf | at most 5.0 dB | 3.53 to 3.56 dB | 4.96 dB (ss_hot, band 1) | extracted core | met |
-| nf at tt (stretch) | at most 3.5 dB | 3.56 dB | | extracted core | missed |
-| Rollett K, with the package model | above 1 | at least 1.49 | 1.42 (ff_cold, band 0) | extracted core | met |
-| abs(delta), with the package model | below 1 | at most 0.57 | 0.60 (ff_cold, band 1) | extracted core | met |
+| gain from the pad | at least 10 dB | 15.7 to 20.1 dB | 12.9 dB (ff_hot, band 3) | extracted core | met |
+| hr3 | at least 25 dB | 34.3 to 39.1 dB | 32.9 dB (ff_cold, band 3) | extracted core | met |
+| s11 | at most -8 dB | -9.5 to -10.8 dB | -8.99 dB (ff_cold, band 1) | extracted core | met |
+| nf | at most 5.0 dB | 3.12 to 3.33 dB | 4.65 dB (ss_hot, band 3) | extracted core | met |
+| nf at tt (stretch) | at most 3.5 dB | 3.12 to 3.33 dB | | extracted core | met |
+| Rollett K, reference package, to 20 GHz | above 1 | at least 3.29 | 2.72 (ff_cold, band 0) | extracted core | met |
+| abs(delta), reference package, to 20 GHz | below 1 | at most 0.871 | 0.884 (ss_hot, band 3) | extracted core | met |
 | receive power | at most 12 mW at tt | 7.49 mW | | extracted core | met |
 | saturation headroom | at least 0 mV | 267 mV | 166 mV (ff_hot) | extracted core | met |
-| fine span | at least 14% | 12.4% | 11.8% (ff_hot, band 0) | extracted core | pending |
-| fine step | at most 2% | 1.79 to 1.85% | 1.92% (ss_cold, band 0) | extracted core | met |
-| trim tone backoff | at least 6 dB | 10.7 to 11.2 dB | 8.0 dB (ss_cold, band 3) | extracted core | met |
-| resolve, 8 samples | 0 wrong decisions | 0 | 0 in all 40 samples; least 3% step 7.3 mV and greatest droop over 1.4 us 0.71 mV (ff_hot) | schematic detector behind the extracted chain's levels | met |
-| centre after the on-chip trim, 830 MHz | at most 3% | 1.05% (code 3) | 1.39% (ss_cold, code 1) | extracted core | met |
-| centre at the reset code (stretch) | none | 0.76% | 4.06% (ss_hot) | extracted core | printed |
-| receive gain after trim | at least 10 dB at tt | 17.6 dB | | extracted core | met |
-| model centre after trim | at most 3% | 0.98 to 1.29% | 1.55% (ff_hot, band 2, 1.08 V) | model fitted to the extracted core | met |
-| model gain against the chain | at most 1 dB | 0.05 to 0.13 dB | 0.15 dB (ss_hot, band 0, 1.08 V) | model against the extracted core | met |
+| fine span | at least 14% | 11.9 to 12.3% | 11.3% (ff_hot, band 0) | extracted core | pending, out of reach |
+| fine step | at most 2% | 1.76 to 1.80% | 1.85% (ss_cold, band 0) | extracted core | met |
+| trim tone backoff | at least 6 dB | 10.6 to 11.3 dB | 8.0 dB (ss_cold, band 3) | extracted core | met |
+| resolve, 8 samples | 0 wrong decisions | 0 | 0 in all 40 samples; least 3% step 5.9 mV (ss_hot) and greatest droop over 1.4 us 0.76 mV (ff_hot) | schematic detector behind the extracted chain's levels | met |
+| centre after the on-chip trim, 830 MHz | at most 3% | 1.26% (code 3) | 1.53% (ss_cold, code 1) | extracted core | met |
+| centre at the reset code (stretch) | none | 0.51% | 3.79% (ss_hot) | extracted core | printed |
+| receive gain after trim | at least 10 dB at tt | 17.4 dB | | extracted core | met |
+| model centre after trim | at most 3% | 1.17 to 1.47% | 1.47% (tt, band 3, 1.32 V) | model fitted to the extracted core | met |
+| model gain against the chain | at most 1 dB | 0.04 to 0.09 dB | 0.10 dB (ss_hot, band 0, 1.08 V) | model against the extracted core | met |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL | met |
 | trim logic flow | 0 violations, slack at least 0 | 0 violations; setup 10.7 / 11.5 ns, hold 0.195 / 0.117 ns (slow / fast) | | routed trim logic | met |
 | iip3 (stretch) | at least -12 dBm | -23.8 dBm | | extracted core | missed |
-| core_hr3 (core alone) | at least 25 dB | | 32.4 dB (ff_cold, band 3) | extracted core | met |
+| core_hr3 (core alone) | at least 25 dB | | 32.4 dB (tt, band 3) | extracted core | met |
+| package_gain, returns at 0.2 and 0.5 nH | at least 10 dB | 15.6 to 21.6 dB | 13.4 dB (ff_hot, band 3, 0.2 nH) | extracted core | met |
+| package_hr3, returns at 0.2 and 0.5 nH | at least 25 dB | 34.2 to 39.7 dB | 34.0 dB (ss_hot, band 2, 0.5 nH) | extracted core | met |
+| package_s11, rf_in bond at 0.4 and 0.6 nH | at most -8 dB | -11.0 to -17.0 dB | -9.41 dB (ss_hot, band 0, 0.6 nH) | extracted core | met |
+| package_nf | at most 5.0 dB | 3.65 to 3.82 dB | 5.34 dB (ss_hot, band 1) | extracted core | pending after three attempts (best 5.19 dB) |
+| package_centre, bonds and coil at both ends | at most 3% | 0.00 to 1.12% | 1.21% (ff_cold, band 1) | extracted core | met |
 
-The core alone is judged by `signoff run signoff/phoqlna_core.toml` in the same run, which ended SIGNOFF PASS with zero DRC errors and an LVS match. The models configuration ended SIGNOFF OPEN, because fine_span stands on signoff/pending. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The three planted faults of the models configuration (gate feed short, band line 1 capacitor typed short, trim code left out of reset) and the layout fault of the core were caught. CI printed a wall time of 1772 s. Only SIGNOFF PASS from `signoff run` is signed off.
+At the worst corner the noise figure is 0.35 dB inside its limit and S11 0.99 dB inside its limit, against margins of 0.3 dB and 1 dB aimed for, so the S11 margin falls 0.01 dB short.
+
+The core alone is judged by `signoff run signoff/phoqlna_core.toml` in the same run, which ended SIGNOFF PASS with zero DRC errors and an LVS match, and caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`). The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The three planted faults of the models configuration (gate feed short, band line 1 capacitor typed short, trim code left out of reset) were caught. CI printed a wall time of 1575 s. Only SIGNOFF PASS from `signoff run` is signed off.
+
+## Package
+
+The specification's rows hold at bare pads with ideal grounds. The macro is also specified in a reference package, which the package rows above and the stability rows use (benches/include/package.sp):
+
+| pin | bond inductance | range held by the package rows |
+|---|---|---|
+| rf_in | 0.5 nH, two wires | 0.4 to 0.6 nH |
+| lg | 1.0 nH, in series with the coil | 0.8 to 1.2 nH |
+| vdd | 1.0 nH | |
+| vss | 0.5 nH, two wires | |
+| vss_rf and vss_in | 0.2 nH each, down-bonds to the exposed pad | HR3 holds up to 0.5 nH on each |
+| iref and the logic pins | 1.0 nH | |
+
+The board must provide the 50 ohm source at the rf_in pin, the coil between the rf_in and lg pins (20.6 nH within 2% with a Q of 30 in the reference package, 22 nH at bare pads), the exposed pad as the common ground of the source and the coil, and 100 uA into iref. The package rows read the pin frame, v(rf_out) over the board side of the rf_in bond, at the code that the search finds in the package. `make package` sweeps the bond of each pin in turn and writes doc/package.rst.
 
 ## Use
 

@@ -125,7 +125,7 @@ The specification's rows hold at bare pads with ideal grounds. The macro is also
      -
    * - vss_rf and vss_in
      - 0.2 nH each, down-bonds to the exposed pad
-     - HR3 holds up to 0.5 nH on each
+     - HR3 holds from 0.2 to 0.5 nH on both
    * - iref and the logic pins
      - 1.0 nH
      -
@@ -171,7 +171,7 @@ The package rows read the pin frame, v(rf_out) over the board side of the rf_in 
      - at most 0.871
      - 0.884 (ss_hot, band 3)
 
-The specification's stability rows are judged in the reference package, with port 1 at the rf_in pin and port 2 across the mixer input, from rf_out to vss on chip. ``make package`` sweeps the bond of each pin in turn with the others at the reference package, and its page gives the greatest inductance of each pin that keeps HR3 and K at every band.
+The specification's stability rows are judged in the reference package, with port 1 at the rf_in pin and port 2 across the mixer input, from rf_out to vss on chip. ``make package`` sweeps the bond of each pin in turn with the others at the reference package, and its page gives the greatest inductance of each pin that keeps HR3 and K at every band. Its run at commit 3a7ae4f (2026-12-24, tt, ``ss_cold`` and ``ff_hot``) gives 1 nH for rf_in and ``vss_rf``, 1 nH for ``vss_in`` from 0.2 nH up, 2 nH for lg and vdd, and 1 nH for vss (1.5 nH at tt). It also finds a lower bound on ``vss_in``: at ``ff_hot``, with ``vss_rf`` at 0.2 nH, HR3 falls to 23.0 dB at band 3 with 0.1 nH on ``vss_in`` and to 17.0 dB at band 1 with none. The ``vss_in`` return is therefore a bond wire of at least 0.2 nH, never a direct short to the paddle.
 
 Trim procedure
 --------------

@@ -82,10 +82,10 @@ The specification's rows hold at bare pads with ideal grounds. The macro is also
 | lg | 1.0 nH, in series with the coil | 0.8 to 1.2 nH |
 | vdd | 1.0 nH | |
 | vss | 0.5 nH, two wires | |
-| vss_rf and vss_in | 0.2 nH each, down-bonds to the exposed pad | HR3 holds up to 0.5 nH on each |
+| vss_rf and vss_in | 0.2 nH each, down-bonds to the exposed pad | HR3 holds from 0.2 to 0.5 nH on both; vss_in under 0.2 nH loses it at ff_hot |
 | iref and the logic pins | 1.0 nH | |
 
-The board must provide the 50 ohm source at the rf_in pin, the coil between the rf_in and lg pins (20.6 nH within 2% with a Q of 30 in the reference package, 22 nH at bare pads), the exposed pad as the common ground of the source and the coil, and 100 uA into iref. The package rows read the pin frame, v(rf_out) over the board side of the rf_in bond, at the code that the search finds in the package. `make package` sweeps the bond of each pin in turn and writes doc/package.rst.
+The board must provide the 50 ohm source at the rf_in pin, the coil between the rf_in and lg pins (20.6 nH within 2% with a Q of 30 in the reference package, 22 nH at bare pads), the exposed pad as the common ground of the source and the coil, and 100 uA into iref. The package rows read the pin frame, v(rf_out) over the board side of the rf_in bond, at the code that the search finds in the package. `make package` sweeps the bond of each pin in turn and writes doc/package.rst. Its run at commit 3a7ae4f (2026-12-24, tt, ss_cold and ff_hot) holds HR3 at 25 dB and K above 1 at every band up to 1 nH on rf_in and vss_rf, 1 nH on vss_in from 0.2 nH up, 2 nH on lg and vdd, and 1 nH on vss (1.5 nH at tt). It also finds a lower bound: at ff_hot a vss_in bond shorter than vss_rf's 0.2 nH lowers HR3 to 23.0 dB at band 3 with 0.1 nH and 17.0 dB at band 1 with none, so vss_in is a bond wire of at least 0.2 nH and never a direct short to the paddle.
 
 ## Use
 

@@ -160,3 +160,6 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - The band line fault's build failed in a sign-off run with a missing ``/tmp/bondpad_code_pre.py`` (``make netlist layout`` in the fault copy, 2026-12-24)
      - The kit's PCell library writes its preprocessed modules under fixed names in the temporary folder and deletes them after loading, so two layout builds at once, as the fault copies run, remove each other's files.
      - Each layout build runs with a temporary folder of its own (``TMPDIR``).
+   * - HR3 of 17.0 dB at ``ff_hot`` band 1 with no ``vss_in`` bond and 23.0 dB at band 3 with 0.1 nH, ``vss_rf`` at 0.2 nH (``make package`` at commit 3a7ae4f, 2026-12-24)
+     - Seen only where the ``vss_in`` return is shorter than the ``vss_rf`` return, and only at ``ff_hot``; the path that carries the third harmonic there was not isolated.
+     - The datasheet asks for a ``vss_in`` bond of at least 0.2 nH, never a direct short to the paddle. The package rows hold both returns equal at 0.2 and at 0.5 nH.

@@ -4,7 +4,7 @@
 .include include/rx_idle.sp
 vtone tone 0 0
 
-.option klu noopiter
+.option klu
 .control
 set num_threads=1
 save v(rf_out) v(rf_in)

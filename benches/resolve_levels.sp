@@ -12,7 +12,7 @@ vtone_dbm2 tone_dbm2 0 {tone_band2}
 vtone_dbm3 tone_dbm3 0 {tone_band3}
 
 * klu solver, a third faster on the whole chain
-.option noopiter klu
+.option klu
 .control
 set num_threads=1
 

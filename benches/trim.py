@@ -44,6 +44,10 @@ tran = simulate("tran", header + [
     f'.include "{root}/benches/trim_tran.sp"',
     f'.model trim_tester_model d_cosim simulation="{root}/build/logic/trim_tester.so" delay=10p irreversible=2',
     ".control", "set num_threads=1", "set xtrtol=7",
+    # only what is read, in place of 1.2 GB of every node
+    "save v(stored) v(fine0) v(fine1) v(fine2) v(rf_out) v(rf_in) v(done) v(xmacro.fine_code0)"
+    " v(xmacro.fine_code1) v(xmacro.fine_code2) v(xmacro.xrx.hold_a) v(xmacro.xrx.hold_b) v(xmacro.cmp_clk)"
+    " v(xmacro.cmp_out)",
     # trapezoidal steps of a tenth of a period pull the loop 3% low, a thirtieth 0.4%
     # the code is stored near 1.95 us and read over the next 100 ns
     f"tran {PERIOD / 30} 2.1u 0 {PERIOD / 30}",

@@ -28,3 +28,6 @@ bcorner_temp corner_temp 0 v=temper
 rcorner_temp corner_temp 0 1meg
 vband_f0 band_f0 0 {f0}
 rband_f0 band_f0 0 1meg
+
+* newton from zero gives nan on the psp devices of the whole chain, so gmin stepping at once
+.option noopiter

@@ -70,7 +70,7 @@ The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/
 
 At the worst corner the noise figure is 0.35 dB inside its limit and S11 0.99 dB inside its limit, against margins of 0.3 dB and 1 dB aimed for, so the S11 margin falls 0.01 dB short.
 
-The core alone is judged by `signoff run signoff/phoqlna_core.toml` in the same run, which ended SIGNOFF PASS with zero DRC errors and an LVS match, and caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`). The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The three planted faults of the models configuration (gate feed short, band line 1 capacitor typed short, trim code left out of reset) were caught. CI printed a wall time of 1575 s. Only SIGNOFF PASS from `signoff run` is signed off.
+The core alone is judged by `signoff run signoff/phoqlna_core.toml` in the same run, which ended SIGNOFF PASS with zero DRC errors and an LVS match, and caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`). The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The three planted faults of the models configuration (gate feed short, band line 1 capacitor typed short, trim code left out of reset) were caught. CI printed a wall time of 1575 s. The clean-clone run of commit 5a424e1 (2026-12-25), with the same circuits, gave the same row figures and verdicts in 1709 s. Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Package
 

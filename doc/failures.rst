@@ -164,5 +164,5 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
      - Seen only where the ``vss_in`` return is shorter than the ``vss_rf`` return, and only at ``ff_hot``; the path that carries the third harmonic there was not isolated.
      - The datasheet asks for a ``vss_in`` bond of at least 0.2 nH, never a direct short to the paddle. The package rows hold both returns equal at 0.2 and at 0.5 nH.
    * - The clean-clone CI run of commit 0b5da68 took 1846 s against its 30 minutes, with the same circuits that ran in 1575 s at commit a1c5f4a (2026-12-25)
-     - From zero, Newton's first step on the whole chain drives the PSP devices to nan, so every operating point ran 100 failed iterations before gmin stepping. The code searches make one operating point a code, and these took half of each AC bench. The trim transient also kept every node for 1.2 GB of vectors.
-     - The board include sends every whole-chain deck straight to gmin stepping (``noopiter``), which halved the rf bench at tt with the same figures, and the trim transient keeps only the vectors it reads. The clean-clone run of commit 5a424e1 took 1709 s with the same row figures.
+     - From zero, Newton's first step on the whole chain drives the PSP devices to nan, so every operating point first failed its direct Newton iterations and then fell back on gmin stepping. The code searches make one operating point a code: by hand at tt on the decks of that run, the rf bench took 19.7 s and 9.6 s without the failed iterations, and the stability bench, mostly its S-parameter sweeps, 17.1 s and 14.4 s. The trim transient also kept every node for 1.2 GB of vectors.
+     - The board include sends every whole-chain deck straight to gmin stepping (``noopiter``), with the same figures, and the trim transient keeps only the vectors it reads. The clean-clone run of commit 5a424e1 took 1709 s with the same row figures.

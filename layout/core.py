@@ -5,75 +5,11 @@ import pya
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells" / "gen"))
+sys.path.insert(0, str(ROOT / "layout"))
 import core_table as table
+from place import begin, fit, frame, label, pcell, rect, snap, stack, um, vias, write
 
-layout = pya.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("core")
-
-# layers
-DRAWN = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "v1": (19, 0), "m2": (10, 0),
-         "v2": (29, 0), "m3": (30, 0), "v3": (49, 0), "m4": (50, 0), "v4": (66, 0), "m5": (67, 0),
-         "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0)}
-PIN = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2),
-       "tm2": (134, 2)}
-METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
-# cut, size, space in an array, enclosure below, enclosure above
-VIAS = {"m1": ("v1", 0.19, 0.29, 0.06, 0.06), "m2": ("v2", 0.19, 0.29, 0.06, 0.06),
-        "m3": ("v3", 0.19, 0.29, 0.06, 0.06), "m4": ("v4", 0.19, 0.29, 0.06, 0.06),
-        "m5": ("tv1", 0.42, 0.42, 0.1, 0.42), "tm1": ("tv2", 0.9, 1.06, 0.5, 0.5)}
-layers = {name: layout.layer(*pair) for name, pair in DRAWN.items()}
-frame = [pya.DTrans()]
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(name, x1, y1, x2, y2):
-    shape = pya.DBox(x1, y1, x2, y2).transformed(frame[0])
-    top.shapes(layers[name]).insert(pya.DBox(snap(shape.left), snap(shape.bottom), snap(shape.right),
-                                             snap(shape.top)))
-
-
-def fit(low, high, size, space, margin):
-    count = max(1, int((high - low - 2 * margin + space) / (size + space) + 1e-6))
-    start = snap((low + high - count * size - (count - 1) * space) / 2)
-    return [start + k * (size + space) for k in range(count)]
-
-
-def vias(lower, x1, y1, x2, y2):
-    cut, size, space, below, above = VIAS[lower]
-    margin = max(below, above)
-    for x in fit(x1, x2, size, space, margin):
-        for y in fit(y1, y2, size, space, margin):
-            rect(cut, x, y, x + size, y + size)
-
-
-def stack(lower, upper, x1, y1, x2, y2):
-    first, last = METALS.index(lower), METALS.index(upper)
-    for k in range(first, last + 1):
-        rect(METALS[k], x1, y1, x2, y2)
-        if k < last:
-            vias(METALS[k], x1, y1, x2, y2)
-
-
-def pcell(name, x, y, rotation=0, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    top.insert(pya.DCellInstArray(cell.cell_index(),
-                                  frame[0] * pya.DTrans(rotation, False, pya.DVector(x, y))))
-
-
-def label(metal, name, x1, y1, x2, y2):
-    layer = layout.layer(*PIN[metal])
-    top.shapes(layer).insert(pya.DBox(x1, y1, x2, y2))
-    top.shapes(layer).insert(pya.DText(name, pya.DTrans(pya.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
-
-
-def um(value):
-    return f"{value:g}u"
-
+begin("core")
 
 # switch or stage device: gate strap on top with a control tab at its left end, source columns
 # dropped to a bar below, drain columns under one Metal2 bar
@@ -538,5 +474,4 @@ spur((dc_x, dc_y, dc_x + dc_side, dc_y + dc_length), link_y + 2.0)
 rect("tm2", array_x + (COLUMNS - 1) * PX, link_y, dc_x + dc_side / 2 + 1.0, link_y + 2.0)
 label("tm2", "lg", gate_tops[0][0], lg_y + 6.0, gate_tops[0][0] + 4.0, lg_y + 8.0)
 
-(ROOT / "build" / "layout").mkdir(parents=True, exist_ok=True)
-layout.write(str(ROOT / "build" / "layout" / "core.gds"))
+write("core")

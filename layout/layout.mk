@@ -1,17 +1,22 @@
-# core layout, match and extraction
+# layouts, match and extraction
 CORE_CONFIG := signoff/phoqlna_core.toml
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := core follower bias decap rf_pad detector strongarm
+DRAWN_READY := $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),$(cell)))
+GDS := $(DRAWN_READY:%=build/layout/%.gds)
 
 .PHONY: layout lvs pex picture
 
-layout: build/layout/core.gds
+layout: $(GDS)
+
+build/layout/core.gds: cells/gen/core_table.py
 
 # klayout exits 0 when a script stops through SystemExit, so the file itself is checked. The kit's
 # pcell library writes fixed file names in the temporary folder, so each run gets a folder of its own.
-build/layout/core.gds: layout/core.py cells/gen/core_table.py
+build/layout/%.gds: layout/%.py layout/place.py
 	mkdir -p build/layout
 	rm -f $@
-	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r layout/core.py; \
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -r $<; \
 		status=$$?; rm -rf "$$scratch"; exit $$status
 	test -s $@
 
@@ -21,7 +26,7 @@ lvs: build/layout/core.gds cells/core.spice
 pex: build/layout/core.gds cells/core.spice
 	signoff extract $(CORE_CONFIG) core
 
-picture: doc/core_layout.png
+picture: $(DRAWN_READY:%=doc/%_layout.png)
 
-doc/core_layout.png: build/layout/core.gds layout/picture.py
-	klayout -zz -r layout/picture.py
+doc/%_layout.png: build/layout/%.gds layout/picture.py
+	klayout -zz -rd cell=$* -r layout/picture.py

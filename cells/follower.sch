@@ -24,13 +24,6 @@ C {lab_pin.sym} 620 -30 0 0 {name=p9 lab=out}
 C {lab_pin.sym} 580 0 0 0 {name=p10 lab=bias}
 C {lab_pin.sym} 620 30 0 0 {name=p11 lab=vss}
 C {lab_pin.sym} 620 0 0 0 {name=p12 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=p13 lab=out}
-C {lab_pin.sym} 800 30 0 0 {name=p14 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=p15 lab=fgate}
-C {lab_pin.sym} 1000 30 0 0 {name=p16 lab=vss}
-T {wire loads} 800 60 0 0 0.2 0.2 {}
 C {ipin.sym} -200 200 0 0 {name=p21 lab=in}
 C {ipin.sym} -200 240 0 0 {name=p22 lab=bias}
 C {opin.sym} -200 280 0 0 {name=p23 lab=out}

@@ -5,17 +5,9 @@ core bench: hr3 of the drawn core from the rf pad to the cascode output
 
 vsupply vdd 0 {vdd}
 
-* the bias diode and the follower are repeated here from their leaves as plain devices, because a
-* bench cell without a layout would leave the row judged on the schematic
 iref vdd iref 100u
-xbias_diode iref iref 0 0 sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xbias_cap iref 0 cap_cmim w=52e-6 l=52e-6 m=1
-xfollower_coupling out follower_gate cap_cmim w=30e-6 l=30e-6 m=1
-xfollower_feed vdd follower_gate 0 rppd w=0.5e-6 l=80e-6 m=1 b=0
-xfollower_device vdd follower_gate rf_out 0 sg13_lv_nmos w=100u l=0.13u ng=25 m=1
-xfollower_tail rf_out iref 0 0 sg13_lv_nmos w=100u l=0.13u ng=25 m=1
-xfollower_wire_out rf_out 0 cparasitic C=20f
-xfollower_wire_gate follower_gate 0 cparasitic C=10f
+xbias iref 0 bias
+xfollower out iref rf_out vdd 0 follower
 cmixer rf_out 0 0.5p
 
 vsource emf 0 dc 0 ac 1

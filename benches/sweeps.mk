@@ -13,9 +13,11 @@ PACKAGE_SIM = signoff sim benches/package.toml package --samples 0 -j 1 --corner
 
 .PHONY: rules mc crossings package
 
-# own measure of LU.b and the wide-metal spacing on the drawn core
-rules: build/layout/core.gds
-	python3 tools/layout_rules.py build/layout/core.gds core
+# own measure of LU.b and the wide-metal spacing on every drawn block
+rules: $(DRAWN:%=build/layout/%.gds)
+	status=0; for cell in $(DRAWN); do \
+		echo "layout rules on $$cell"; python3 tools/layout_rules.py build/layout/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 # the page is written even where a row misses, and the target then fails with the run's status
 mc: build

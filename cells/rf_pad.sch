@@ -12,10 +12,6 @@ C {sg13g2_pr/diodevss_2kv.sym} 200 0 0 0 {name=D2 model=diodevss_2kv m=1 spicepr
 C {lab_pin.sym} 170 0 0 0 {name=p4 lab=vdd}
 C {lab_pin.sym} 200 -30 0 0 {name=p5 lab=pad}
 C {lab_pin.sym} 200 30 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C1 model=cparasitic C=100f spiceprefix=X}
-T {pad metal, the kit's bond pad model is empty} 420 -60 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 -30 0 0 {name=p7 lab=pad}
-C {lab_pin.sym} 400 30 0 0 {name=p8 lab=vss}
 C {iopin.sym} -200 200 0 0 {name=p21 lab=pad}
 C {iopin.sym} -200 240 0 0 {name=p22 lab=vdd}
 C {iopin.sym} -200 280 0 0 {name=p23 lab=vss}

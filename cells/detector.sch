@@ -104,48 +104,39 @@ C {lab_pin.sym} 1840 150 0 0 {name=l61 lab=filt}
 C {lab_pin.sym} 1840 210 0 0 {name=l62 lab=hold_a}
 C {lab_pin.sym} 1800 180 0 0 {name=l63 lab=track_a_b}
 C {lab_pin.sym} 1840 180 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=C4 model=cap_cmim w=10u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 -30 0 0 {name=l65 lab=hold_a}
 C {lab_pin.sym} 2080 30 0 0 {name=l66 lab=vss}
-T {0.6 pF, twice the comparator's input in evaluation} 2110 -10 0 0 0.2 0.2 {}
+T {0.6 pF in two halves, twice the comparator's input in evaluation} 2110 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2340 0 0 0 {name=C12 model=cap_cmim w=10u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 -30 0 0 {name=l67 lab=hold_a}
+C {lab_pin.sym} 2340 30 0 0 {name=l68 lab=vss}
+T {halves of c4 and c5 drawn a b b a} 2370 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 360 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 330 0 0 {name=l67 lab=vdd}
-C {lab_pin.sym} 1580 390 0 0 {name=l68 lab=track_b_b}
-C {ipin.sym} 1540 360 0 0 {name=p69 lab=track_b}
-C {lab_pin.sym} 1580 360 0 0 {name=l70 lab=vdd}
+C {lab_pin.sym} 1580 330 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 1580 390 0 0 {name=l70 lab=track_b_b}
+C {ipin.sym} 1540 360 0 0 {name=p71 lab=track_b}
+C {lab_pin.sym} 1580 360 0 0 {name=l72 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1560 540 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 510 0 0 {name=l71 lab=track_b_b}
-C {lab_pin.sym} 1580 570 0 0 {name=l72 lab=vss}
-C {lab_pin.sym} 1540 540 0 0 {name=l73 lab=track_b}
-C {lab_pin.sym} 1580 540 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 1580 510 0 0 {name=l73 lab=track_b_b}
+C {lab_pin.sym} 1580 570 0 0 {name=l74 lab=vss}
+C {lab_pin.sym} 1540 540 0 0 {name=l75 lab=track_b}
+C {lab_pin.sym} 1580 540 0 0 {name=l76 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 360 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 330 0 0 {name=l75 lab=filt}
-C {opin.sym} 1840 390 0 0 {name=p76 lab=hold_b}
-C {lab_pin.sym} 1800 360 0 0 {name=l77 lab=track_b}
-C {lab_pin.sym} 1840 360 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1840 330 0 0 {name=l77 lab=filt}
+C {opin.sym} 1840 390 0 0 {name=p78 lab=hold_b}
+C {lab_pin.sym} 1800 360 0 0 {name=l79 lab=track_b}
+C {lab_pin.sym} 1840 360 0 0 {name=l80 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 540 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 510 0 0 {name=l79 lab=filt}
-C {lab_pin.sym} 1840 570 0 0 {name=l80 lab=hold_b}
-C {lab_pin.sym} 1800 540 0 0 {name=l81 lab=track_b_b}
-C {lab_pin.sym} 1840 540 0 0 {name=l82 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 2080 360 0 0 {name=C5 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 330 0 0 {name=l83 lab=hold_b}
-C {lab_pin.sym} 2080 390 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1840 510 0 0 {name=l81 lab=filt}
+C {lab_pin.sym} 1840 570 0 0 {name=l82 lab=hold_b}
+C {lab_pin.sym} 1800 540 0 0 {name=l83 lab=track_b_b}
+C {lab_pin.sym} 1840 540 0 0 {name=l84 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2080 360 0 0 {name=C5 model=cap_cmim w=10u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 330 0 0 {name=l85 lab=hold_b}
+C {lab_pin.sym} 2080 390 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 360 0 0 {name=C13 model=cap_cmim w=10u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 330 0 0 {name=l87 lab=hold_b}
+C {lab_pin.sym} 2340 390 0 0 {name=l88 lab=vss}
 T {no clamp on the hold nodes, which would leak the best level away during a search} 2080 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 520 720 0 0 {name=C6 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 690 0 0 {name=l85 lab=gate}
-C {lab_pin.sym} 520 750 0 0 {name=l86 lab=vss}
-T {estimated wire loads} 550 710 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 720 0 0 {name=C7 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 780 690 0 0 {name=l87 lab=out}
-C {lab_pin.sym} 780 750 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 720 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 690 0 0 {name=l89 lab=filt}
-C {lab_pin.sym} 1040 750 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 720 0 0 {name=C9 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 690 0 0 {name=l91 lab=hold_a}
-C {lab_pin.sym} 1300 750 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 720 0 0 {name=C10 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 690 0 0 {name=l93 lab=hold_b}
-C {lab_pin.sym} 1560 750 0 0 {name=l94 lab=vss}
 T {typed out by cells/gen/detector.py} -300 -200 0 0 0.2 0.2 {}

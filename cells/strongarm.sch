@@ -162,20 +162,4 @@ C {lab_pin.sym} 2100 150 0 0 {name=l117 lab=dummy}
 C {lab_pin.sym} 2100 210 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 2060 180 0 0 {name=l119 lab=held_b}
 C {lab_pin.sym} 2100 180 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=C1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l121 lab=latch_p}
-C {lab_pin.sym} 0 930 0 0 {name=l122 lab=vss}
-T {estimated wire loads} 30 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 900 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 870 0 0 {name=l123 lab=latch_n}
-C {lab_pin.sym} 260 930 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 900 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 870 0 0 {name=l125 lab=tail}
-C {lab_pin.sym} 520 930 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 900 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 870 0 0 {name=l127 lab=in_p}
-C {lab_pin.sym} 780 930 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 900 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 870 0 0 {name=l129 lab=in_n}
-C {lab_pin.sym} 1040 930 0 0 {name=l130 lab=vss}
 T {typed out by cells/gen/strongarm.py} -300 -200 0 0 0.2 0.2 {}

@@ -33,21 +33,17 @@ s.mos("pmos", "M9", X(6), Y(0), "track_a_b", "track_a", "vdd", "vdd", "1u", "0.1
 s.mos("nmos", "M10", X(6), Y(1), "track_a_b", "track_a", "vss", "vss", "0.5u", "0.13u")
 s.mos("nmos", "M11", X(7), Y(0), "filt", "track_a", "hold_a", "vss", "2u", "0.13u", why="transmission gate, wide for the middle of a 1.08 V supply at -40 C")
 s.mos("pmos", "M12", X(7), Y(1), "hold_a", "track_a_b", "filt", "vdd", "4u", "0.13u")
-s.cap("C4", X(8), Y(0), "hold_a", "vss", "20u", "20u", why="0.6 pF, twice the comparator's input in evaluation")
+s.cap("C4", X(8), Y(0), "hold_a", "vss", "10u", "20u", why="0.6 pF in two halves, twice the comparator's input in evaluation")
+s.cap("C12", X(9), Y(0), "hold_a", "vss", "10u", "20u", why="halves of c4 and c5 drawn a b b a")
 
 # sample b
 s.mos("pmos", "M14", X(6), Y(2), "track_b_b", "track_b", "vdd", "vdd", "1u", "0.13u")
 s.mos("nmos", "M15", X(6), Y(3), "track_b_b", "track_b", "vss", "vss", "0.5u", "0.13u")
 s.mos("nmos", "M16", X(7), Y(2), "filt", "track_b", "hold_b", "vss", "2u", "0.13u")
 s.mos("pmos", "M17", X(7), Y(3), "hold_b", "track_b_b", "filt", "vdd", "4u", "0.13u")
-s.cap("C5", X(8), Y(2), "hold_b", "vss", "20u", "20u")
+s.cap("C5", X(8), Y(2), "hold_b", "vss", "10u", "20u")
+s.cap("C13", X(9), Y(2), "hold_b", "vss", "10u", "20u")
 s.note(X(8), Y(4), "no clamp on the hold nodes, which would leak the best level away during a search")
 
-# wire loads
-s.wire("C6", X(2), Y(4), "gate", "5f", why="estimated wire loads")
-s.wire("C7", X(3), Y(4), "out", "10f")
-s.wire("C8", X(4), Y(4), "filt", "5f")
-s.wire("C9", X(5), Y(4), "hold_a", "10f")
-s.wire("C10", X(6), Y(4), "hold_b", "10f")
 s.note(-300, -200, "typed out by cells/gen/detector.py")
 open(CELLS / "detector.sch", "w").write(s.text())

@@ -47,11 +47,5 @@ s.mos("nmos", "M28", X(7), Y(3), "out", "out_b", "vss", "vss", "0.5u", "0.13u")
 s.mos("pmos", "M29", X(8), Y(0), "dummy", "held_b", "vdd", "vdd", "1u", "0.13u")
 s.mos("nmos", "M30", X(8), Y(1), "dummy", "held_b", "vss", "vss", "0.5u", "0.13u")
 
-# wire loads
-s.wire("C1", X(0), Y(5), "latch_p", "3f", why="estimated wire loads")
-s.wire("C2", X(1), Y(5), "latch_n", "3f")
-s.wire("C3", X(2), Y(5), "tail", "5f")
-s.wire("C4", X(3), Y(5), "in_p", "5f")
-s.wire("C5", X(4), Y(5), "in_n", "5f")
 s.note(-300, -200, "typed out by cells/gen/strongarm.py")
 open(CELLS / "strongarm.sch", "w").write(s.text())

@@ -27,16 +27,20 @@ set emf2 = "$&emf"
 let emf = sqrt(0.4*10^(v(tone_dbm3)/10))
 set emf3 = "$&emf"
 
-* codes by their pin drivers, because an alter needs no reset, which halves the run
+* bands and codes by their pin drivers and the coil's loss, because an alter needs no reset
 let supply = v(vdd)
 set supply = "$&supply"
 set level_high = 0
 set level_low = 10
 foreach band 0 1 2 3
-  alterparam band=$band
-  reset
   let hz = 1070e6*($band eq 0) + 830e6*($band eq 1) + 710e6*($band eq 2) + 640e6*($band eq 3)
   set hz = "$&hz"
+  let bit = $band % 2
+  alter vband0 dc = $&bit*$supply
+  let bit = floor($band/2)
+  alter vband1 dc = $&bit*$supply
+  let coil_ohm = 2*pi*$hz*@lcoil[inductance]/30
+  alter rcoil = $&coil_ohm
   set best = 0
   foreach code 0 1 2 3 4 5 6 7
     let bit = $code % 2

@@ -166,3 +166,45 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - The clean-clone CI run of commit 0b5da68 took 1846 s against its 30 minutes, with the same circuits that ran in 1575 s at commit a1c5f4a (2026-12-25)
      - From zero, Newton's first step on the whole chain drives the PSP devices to nan, so every operating point first failed its direct Newton iterations and then fell back on gmin stepping. The code searches make one operating point a code: by hand at tt on the decks of that run, the rf bench took 19.7 s and 9.6 s without the failed iterations, and the stability bench, mostly its S-parameter sweeps, 17.1 s and 14.4 s. The trim transient also kept every node for 1.2 GB of vectors.
      - The board include sends every whole-chain deck straight to gmin stepping (``noopiter``), with the same figures, and the trim transient keeps only the vectors it reads. The clean-clone run of commit 5a424e1 took 1709 s with the same row figures.
+   * - The follower's own row was first set at -2.5 dB, and the follower alone gave -2.6 to -3.6 dB on its schematic (``follower_gain``, 2026-12-25)
+     - The limit was written before the block was simulated alone. Body effect and the 0.5 pF load cost more than 2.5 dB.
+     - The limit comes from the chain's budget. The least pad gain, 12.9 dB at ``ff_hot`` band 3, was found with a follower of -2.98 dB there, so -4.5 dB leaves the chain 1.4 dB above its 10 dB. The drawn follower gives -2.83 to -4.01 dB.
+   * - LVS found an extra net on the drawn follower after its drain plates became 13 Metal2 stripes
+     - The ``out`` label's text fell between two stripes.
+     - The label sits on the Metal2 over the device's source bar.
+   * - The mirror row was first set at 10% and missed at ``ss_cold`` and ``ff_hot`` on both the schematic and the extraction (``bias_mirror``, 2026-12-25)
+     - A 0.13 um leg with its drain at the follower's output (0.38 to 0.73 V) against a diode at 0.51 to 0.68 V. A second leg with its drain at the diode's voltage reads within 0.0002%.
+     - The limit is 20%, with that reason in the configuration. A diode drawn one finger too wide reads near -50%.
+   * - The rf pad drawn with the bond pad PCell's default ring stacked down to Metal3 loaded the pad to 187 fF at tt, over the 155 fF that the chain had assumed (``pad``, 2026-12-25)
+     - Magic put 118 fF from the stacked ring to vss.
+     - The octagon is drawn on TopMetal2 alone, which is also the kit's technology default. The pad is 115 to 122 fF over the corners.
+   * - The rf pad failed the DRC rule Pad.fR_TM2
+     - The TopMetal2 tab leaving the pad was 6 um long, under the 7 um exit length.
+     - The tab is 9 um long.
+   * - LVS of the rf pad reported a port with no label
+     - The ESD devices send the cell through the kit's KLayout LVS deck, which reads port names from the text purpose (datatype 25) and not from the pin shapes.
+     - Each port of the pad is named on both purposes.
+   * - The pad's own netlist was refused with the kit's ``cparasitic`` for the pad metal ("no kit device, resistor or capacitor")
+     - The sign-off counts only plain capacitors as wiring in a project's own extraction.
+     - Plain capacitors at Magic's values (pad to vss 50.1 fF, pad to vdd 13.8 fF, vdd to vss 46.3 fF), beside the kit's ESD pair. The pad metal alone is 31.7 fF in Magic and 28.4 fF by the kit's area and edge capacitance, as the netlist's comment shows.
+   * - The decoupler's single TopMetal2 plate over both MIMs failed Slt.c.TM2
+     - A plate 106 um wide needs slits.
+     - A comb of 22 um fingers, 6.6 um apart.
+   * - The decoupler's impedance at the band targets was rejected as its own row
+     - Below its resonance the decoupler raises the on-chip supply impedance over the bond alone (7.2 against 6.0 ohm at 640 MHz), so the figure does not show it doing its job.
+     - The row is the supply loop's resonance with the reference package's vdd and vss bonds, held in the gap between band 0 with its fine span and the third harmonic of band 3 less its span (1.15 to 1.79 GHz).
+   * - A single 20 by 20 um hold capacitor could not match the detector's hold halves in LVS
+     - The kit's LVS setup compares cmim area and perimeter within 1%, so parallel units never match one plate.
+     - Each hold capacitor is two 10 by 20 um halves in the schematic too, 40 um more edge or about 0.27% more capacitance on each hold node.
+   * - NBL.a on the detector and comparator
+     - A single NWell over a row of pmos let the kit's generated nBuLay cut the ntap's own below 1 um.
+     - Each device gets its own well outline, joined to its neighbour at the lower height.
+   * - With equal levels the drawn detector's hold_b read 3.7 mV above hold_a
+     - 2.7 fF between the two hold tracks and unequal coupling to the track controls.
+     - Grounded shield tracks around both hold tracks, equal track lengths, shared rows for the a and b controls and grounded TopMetal1 between the hold halves. The residual is 0.1 mV.
+   * - The first extracted comparator always decided for in_p (offset beyond 5 mV)
+     - Adjacent channel tracks coupled latch_n to win_p (9.7 fF) and drain_n to latch_p (6.9 fF).
+     - Grounded shields between every net of the two halves, a gate stub on every input finger and a 0.9 um track pitch.
+   * - The drawn comparator did not finish deciding at ``ss_hot`` within a 10 ns strobe
+     - Regeneration from a fraction of a millivolt with the extracted latch loads.
+     - The search logic holds ``cmp_clk`` high for one 50 MHz cycle, so the comparator benches, the model's comparator bench among them, strobe for 20 ns.

@@ -1,8 +1,9 @@
 detector_step bench: held levels for a 3% step of the tone either way, at the lowest level of the trim
 * tone from a 50 ohm source into the 0.5 pF mixer load, in peak volts at rf_out as in the
-* detector's block bench. In codes of 200 ns as the search logic times them, b holds the level,
+* detector's block bench. The trim meets at least 83.4 mV peak on rf_out at every corner, so the
+* step is taken from 80 mV. In codes of 200 ns as the search logic times them, b holds the level,
 * then a tracks 1.03 of it from idle; a second run steps to 0.97 instead.
-.param f0=830e6 level=0.04 step=0.03
+.param f0=830e6 level=0.08 step=0.03
 vsupply vdd 0 {vdd}
 
 vlevel tone_level 0 pwl(0 {level} 410n {level} 411n {(1+step)*level})

@@ -42,9 +42,9 @@ C {lab_pin.sym} 520 510 0 0 {name=l23 lab=vb}
 C {lab_pin.sym} 520 570 0 0 {name=l24 lab=vss}
 T {keeps the tone that leaks through r2 off the replica, small so vb is up in 50 ns} 550 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {iopin.sym} 520 -30 0 0 {name=p25 lab=rf_out}
-C {lab_pin.sym} 520 30 0 0 {name=l26 lab=gate}
-T {0.6 pF, 0.95 of the tone reaches the gate} 550 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -30 0 0 {name=l25 lab=gate}
+C {iopin.sym} 520 30 0 0 {name=p26 lab=rf_out}
+T {0.6 pF, 0.95 of the tone reaches the gate, bottom plate on the driven side} 550 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 520 180 0 0 {name=R2 w=0.5u l=50u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 150 0 0 {name=l27 lab=gate}
 C {lab_pin.sym} 520 210 0 0 {name=l28 lab=vb}

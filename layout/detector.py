@@ -262,10 +262,11 @@ for x in (strip[0] + 0.5, strip[1] - 0.5):
     rect("v1", x - 0.095, TIE_M1[0] + 0.205, x + 0.095, TIE_M1[0] + 0.395)
     stubs.append(("vss", x, TIE_M1[0] + 0.15, 0.105))
 
-# Channel. The hold tracks lie between grounded shields and span the same length, and the a and b
-# controls share rows, so that both halves couple alike. A held level moves by 1.5 mV for each fF
-# to a net that swings the supply.
-order = ["vss", "vdd", "det_en", "en_b", "rep_top", "vb", "gate", "rf_out", "out", "load_top", "filt",
+# Channel. The gate track keeps a free slot below it and rf_out above it, because every fF on the
+# gate divides the tone down against C1. The hold tracks lie between grounded shields and span the
+# same length, and the a and b controls share rows, so that both halves couple alike. A held level
+# moves by 1.5 mV for each fF to a net that swings the supply.
+order = ["vss", "vdd", "det_en", "en_b", "rep_top", "vb", None, "gate", "rf_out", "out", "load_top", "filt",
          ["track_a", "track_b"], ["track_a_b", "track_b_b"], "shield", "hold_a", "shield", "hold_b", "shield"]
 channel = snap(max(tops) + 1.0)
 track_y = {}
@@ -274,11 +275,13 @@ for k, entry in enumerate(order):
     if entry == "shield":
         shields.append(channel + TRACK * k)
         continue
+    if entry is None:
+        continue
     for net in ([entry] if isinstance(entry, str) else entry):
         track_y[net] = channel + TRACK * k
 cap_y = snap(channel + TRACK * len(order) + 3.5)
 for x, size, top, bottom in zip(cap_x, ((20, 20), (10, 10), (8, 8), (8, 8)),
-                                ("rf_out", "vb", "out", "filt"), ("gate", "vss", "vss", "vss")):
+                                ("gate", "vb", "out", "filt"), ("rf_out", "vss", "vss", "vss")):
     cap(x, cap_y, *size, top, bottom)
 
 # hold halves a b b a, with grounded TopMetal1 between them over a joined bottom plate

@@ -199,27 +199,30 @@ for item, x in left_side:
     draw(swap(item), 2 * centre - x, mirror=True)
 right_edge = 2 * centre - left_side[0][1] - extent(left_side[0][0])[0]
 
-# precharge, tail switch and the output latch
+# Precharge, tail switch and the output latch. The balancing inverter sits between the tail and
+# clock devices and the first win gates, so that the fall of the tail at each strobe does not
+# couple into win_n alone.
 logic = [
     nmos(0.5, 0.5, ["tail", "vss"], ["clk"]),
+    nmos(0.5, 0.13, ["dummy", "vss"], ["held_b"]),
     nmos(0.5, 0.13, ["held", "vss"], ["win_n"]),
     nmos(0.5, 0.13, ["held", "vss"], ["held_b"]),
     nmos(0.5, 0.13, ["held_b", "vss"], ["win_p"]),
     nmos(0.5, 0.13, ["held_b", "vss"], ["held"]),
     nmos(0.5, 0.13, ["out_b", "vss"], ["held"]),
     nmos(0.5, 0.13, ["out", "vss"], ["out_b"]),
-    nmos(0.5, 0.13, ["dummy", "vss"], ["held_b"]),
     ("ntap",),
     pmos(1, 0.13, ["vdd", "tail"], ["clk"]),
+    pmos(1, 0.13, ["vdd", "dummy"], ["held_b"]),
     pmos(2, 0.13, ["vdd", "set_mid"], ["win_n"]),
     pmos(2, 0.13, ["set_mid", "held"], ["held_b"]),
     pmos(2, 0.13, ["vdd", "reset_mid"], ["win_p"]),
     pmos(2, 0.13, ["reset_mid", "held_b"], ["held"]),
     pmos(1, 0.13, ["vdd", "out_b"], ["held"]),
     pmos(1, 0.13, ["vdd", "out"], ["out_b"]),
-    pmos(1, 0.13, ["vdd", "dummy"], ["held_b"]),
 ]
-placed, row_right = pack(logic, right_edge + 1.4)
+# the logic stands off the mirrored half to leave room for the second shield jumper
+placed, row_right = pack(logic, right_edge + 5.0)
 for item, x in placed:
     draw(item, x)
 
@@ -259,28 +262,43 @@ for k, net in enumerate(order):
         shields.append(channel + TRACK * k)
     else:
         track_y[net] = channel + TRACK * k
+# The two nets of a pair get stubs that rise to the same height and tracks of the same span, and
+# every track runs 2 um past both ends of the mirrored part of the row. A stub of either half then
+# crosses the same tracks, and each pair couples alike to the tracks and stubs around it.
+pairs = [("in_p", "in_n"), ("drain_p", "drain_n"), ("latch_p", "latch_n"), ("win_p", "win_n")]
+partner = {}
+for first, second in pairs:
+    partner[first], partner[second] = second, first
+mirror_left = left_side[0][1] + extent(left_side[0][0])[0]
 for net, x, y, half in stubs:
     ty = track_y[net]
-    rect("m2", x - half, y, x + half, ty + 0.31)
+    reach = max(ty, track_y[partner[net]]) if net in partner else ty
+    rect("m2", x - half, y, x + half, reach + 0.31)
     rect("v2", x - 0.095, ty + 0.06, x + 0.095, ty + 0.25)
 spans = {}
 for net in track_y:
     xs = [x for n, x, _, _ in stubs if n == net]
-    spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
-    ty = track_y[net]
+    spans[net] = (min(min(xs) - 0.2, mirror_left - 2.0), max(max(xs) + 0.2, right_edge + 2.0))
+for first, second in pairs:
+    joined = (min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1]))
+    spans[first] = spans[second] = joined
+for net, ty in track_y.items():
     rect("m3", spans[net][0], ty, spans[net][1], ty + 0.31)
     if net in ("in_p", "in_n", "clk", "out", "vdd", "vss"):
         label("m3", net, spans[net][0], ty, spans[net][0] + 1.0, ty + 0.31)
 
-# shields, tied down at the left end of the channel
+# Shields, tied down by a jumper at the left end of the channel and by its mirror image between
+# the right half and the logic. The second jumper screens the right half from the tail and clock
+# stubs of the logic, as the first one bounds the left half.
 jumper = min(x1 for x1, _ in spans.values()) - 1.0
 right = max(x2 for _, x2 in spans.values())
 for y in shields:
     rect("m3", jumper - 0.155, y, right, y + 0.31)
-    rect("v2", jumper - 0.095, y + 0.06, jumper + 0.095, y + 0.25)
 vss_y = track_y["vss"]
 rect("m3", jumper - 0.155, vss_y, spans["vss"][0] + 0.5, vss_y + 0.31)
-rect("v2", jumper - 0.095, vss_y + 0.06, jumper + 0.095, vss_y + 0.25)
-rect("m2", jumper - 0.105, vss_y, jumper + 0.105, shields[-1] + 0.31)
+for x in (jumper, snap(2 * centre - jumper)):
+    for y in shields + [vss_y]:
+        rect("v2", x - 0.095, y + 0.06, x + 0.095, y + 0.25)
+    rect("m2", x - 0.105, vss_y, x + 0.105, shields[-1] + 0.31)
 
 write("strongarm")

@@ -17,7 +17,7 @@ s.mos("nmos", "M6", X(1), Y(3), "vb", "en_b", "vss", "vss", "0.5u", "0.13u", why
 s.cap("C11", X(2), Y(3), "vb", "vss", "10u", "10u", why="keeps the tone that leaks through r2 off the replica, small so vb is up in 50 ns")
 
 # coupling and rectifier
-s.cap("C1", X(2), Y(0), "rf_out", "gate", "20u", "20u", why="0.6 pF, 0.95 of the tone reaches the gate")
+s.cap("C1", X(2), Y(0), "gate", "rf_out", "20u", "20u", why="0.6 pF, 0.95 of the tone reaches the gate, bottom plate on the driven side")
 s.res("R2", X(2), Y(1), "gate", "vb", "0.5u", "50u", why="26 kohm, 16 ns with c1, so a step of the dc at rf_out is gone within a track")
 s.mos("nmos", "M5", X(3), Y(2), "out", "gate", "vss", "vss", "12u", "0.13u", ng=2,
       why="moderate inversion, near square law over the trim levels")

@@ -48,9 +48,9 @@ tran = simulate("tran", header + [
     "save v(stored) v(fine0) v(fine1) v(fine2) v(rf_out) v(rf_in) v(done) v(xmacro.fine_code0)"
     " v(xmacro.fine_code1) v(xmacro.fine_code2) v(xmacro.xrx.hold_a) v(xmacro.xrx.hold_b) v(xmacro.cmp_clk)"
     " v(xmacro.cmp_out)",
-    # trapezoidal steps of a tenth of a period pull the loop 3% low, a thirtieth 0.4%
+    # trapezoidal steps of a tenth of a period pull the loop 3% low, a 24th 0.6% (a third of a fine step)
     # the code is stored near 1.95 us and read over the next 100 ns
-    f"tran {PERIOD / 30} 2.1u 0 {PERIOD / 30}",
+    f"tran {PERIOD / 24} 2.1u 0 {PERIOD / 24}",
     "meas tran stored_at when v(stored)=0.6 rise=1",
     "let window_start = stored_at + 50n",
     "let window_stop = window_start + 40*830e6^-1",

@@ -208,3 +208,6 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - The drawn comparator did not finish deciding at ``ss_hot`` within a 10 ns strobe
      - Regeneration from a fraction of a millivolt with the extracted latch loads.
      - The search logic holds ``cmp_clk`` high for one 50 MHz cycle, so the comparator benches, the model's comparator bench among them, strobe for 20 ns.
+   * - With every leaf drawn the trim transient took 787 s at tt, and its five runs start only after the 40 runs of ``resolve``, so they set the length of CI (``trim`` at tt, 2026-12-25)
+     - The drawn follower adds 50 extracted fingers and the comparator 16 to the transient's whole chain, at steps of a thirtieth of a period.
+     - Steps of a 24th of a period, which pull the loop 0.6% low instead of 0.4%, a third of a fine step. At tt the stored code (4) and the centre error (0.31%) are the same, the receive gain reads 15.89 dB instead of 16.06 dB, and the run takes 601 s. The resolve levels take their bands by alter with no reset, which gives the same levels in 22 s instead of 30 s.

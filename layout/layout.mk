@@ -2,8 +2,7 @@
 CORE_CONFIG := signoff/phoqlna_core.toml
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := core follower bias decap rf_pad detector strongarm
-DRAWN_READY := $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),$(cell)))
-GDS := $(DRAWN_READY:%=build/layout/%.gds)
+GDS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout lvs pex picture
 
@@ -26,7 +25,7 @@ lvs: build/layout/core.gds cells/core.spice
 pex: build/layout/core.gds cells/core.spice
 	signoff extract $(CORE_CONFIG) core
 
-picture: $(DRAWN_READY:%=doc/%_layout.png)
+picture: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds layout/picture.py
 	klayout -zz -rd cell=$* -r layout/picture.py

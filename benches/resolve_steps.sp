@@ -40,8 +40,9 @@ xtrack_a track_a track_a_drive vdd 0 sg13g2_buf_1
 xtrack_b track_b track_b_drive vdd 0 sg13g2_buf_1
 xclock cmp_clk clock_drive vdd 0 sg13g2_buf_4
 
-* klu solver, a sixth faster
-.option klu
+* klu solver, a sixth faster. A truncation error tolerance of 12 (7 by default) takes a quarter off
+* the run, and moves the held-level steps by at most 0.2 mV at ss_hot and ff_hot
+.option klu trtol=12
 
 .control
 set num_threads=1

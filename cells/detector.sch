@@ -93,13 +93,13 @@ C {lab_pin.sym} 1580 150 0 0 {name=l53 lab=track_a_b}
 C {lab_pin.sym} 1580 210 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1540 180 0 0 {name=l55 lab=track_a}
 C {lab_pin.sym} 1580 180 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=M11 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l57 lab=filt}
 C {opin.sym} 1840 30 0 0 {name=p58 lab=hold_a}
 C {lab_pin.sym} 1800 0 0 0 {name=l59 lab=track_a}
 C {lab_pin.sym} 1840 0 0 0 {name=l60 lab=vss}
-T {transmission gate, wide for the middle of a 1.08 V supply at -40 C} 1860 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 180 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {transmission gate, wide for the middle of a 1.08 V supply at -40 C with mismatch} 1860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 180 0 0 {name=M12 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 150 0 0 {name=l61 lab=filt}
 C {lab_pin.sym} 1840 210 0 0 {name=l62 lab=hold_a}
 C {lab_pin.sym} 1800 180 0 0 {name=l63 lab=track_a_b}
@@ -122,12 +122,12 @@ C {lab_pin.sym} 1580 510 0 0 {name=l73 lab=track_b_b}
 C {lab_pin.sym} 1580 570 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 1540 540 0 0 {name=l75 lab=track_b}
 C {lab_pin.sym} 1580 540 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 360 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 360 0 0 {name=M16 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 330 0 0 {name=l77 lab=filt}
 C {opin.sym} 1840 390 0 0 {name=p78 lab=hold_b}
 C {lab_pin.sym} 1800 360 0 0 {name=l79 lab=track_b}
 C {lab_pin.sym} 1840 360 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 540 0 0 {name=M17 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 540 0 0 {name=M17 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 510 0 0 {name=l81 lab=filt}
 C {lab_pin.sym} 1840 570 0 0 {name=l82 lab=hold_b}
 C {lab_pin.sym} 1800 540 0 0 {name=l83 lab=track_b_b}

@@ -211,3 +211,12 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - With every leaf drawn the trim transient took 787 s at tt, and its five runs start only after the 40 runs of ``resolve``, so they set the length of CI (``trim`` at tt, 2026-12-25)
      - The drawn follower adds 50 extracted fingers and the comparator 16 to the transient's whole chain, at steps of a thirtieth of a period.
      - Steps of a 24th of a period, which pull the loop 0.6% low instead of 0.4%, a third of a fine step. At tt the stored code (4) and the centre error (0.31%) are the same, the receive gain reads 15.89 dB instead of 16.06 dB, and the run takes 601 s. The resolve levels take their bands by alter with no reset, which gives the same levels in 22 s instead of 30 s.
+   * - ``resolve`` made 1 wrong decision at ``ss_cold`` sample 5 with the drawn detector, where the 3% step at the high end read -1.9 mV, and the other samples read 3.4 to 18.3 mV (CI run of 2026-12-25)
+     - The held levels at ``ss_cold`` sit near 0.56 V, the middle of the 1.08 V supply, where the 2 um / 4 um transmission gates are barely on, so the track settles slowly and its end depends on each sample's thresholds.
+     - Transmission gates of 4 um / 8 um, two fingers each. The same sample then reads 11.5 mV (the extracted netlist of that run with only the gates widened), and the eight samples at ``ss_cold`` read steps of 10.9 to 14.0 mV with every decision right (``signoff sim signoff/phoqlna.toml resolve --corner ss_cold --samples 8``, 2026-12-25). The detector's own step at 80 mV is at least 5.65 mV (``ss_hot``).
+   * - ``op_headroom`` gave no value on the drawn follower ("no such device or model name n.xrx.xfollower.xm1")
+     - The extraction renumbers the follower's devices, as it does the core's.
+     - One-finger replicas at the follower's node voltages, as the core already had. The margins are the same as on the schematic follower, 267 mV at tt and 166 mV at ``ff_hot``.
+   * - The clean-clone CI run with every leaf drawn took 2210 s against its 30 minutes (2026-12-25)
+     - The trim transients started only at 896 s of the models run, behind 4664 core-seconds of ``resolve``, and the band line fault reran the model's 60 runs at every corner on two workers for 400 s.
+     - The band line fault aims at a row of the model's centre at 830 MHz and 1.2 V alone (5 runs), which shares its runs with the locked row. The resolve transient runs with a truncation error tolerance of 12 instead of 7, a quarter faster, with steps within 0.2 mV of the default at ``ss_hot`` and ``ff_hot``.

@@ -221,17 +221,17 @@ UNIT_PITCH = 15.1
 
 track_a = [
     nmos(0.5, 0.13, ["track_a_b", "vss"], ["track_a"]),
-    nmos(2, 0.13, ["filt", "hold_a"], ["track_a"]),
+    nmos(4, 0.13, ["hold_a", "filt", "hold_a"], ["track_a", "track_a"]),
     ("ntap",),
     pmos(1, 0.13, ["vdd", "track_a_b"], ["track_a"]),
-    pmos(4, 0.13, ["hold_a", "filt"], ["track_a_b"]),
+    pmos(8, 0.13, ["hold_a", "filt", "hold_a"], ["track_a_b", "track_a_b"]),
 ]
 track_b = [
     nmos(0.5, 0.13, ["track_b_b", "vss"], ["track_b"]),
-    nmos(2, 0.13, ["filt", "hold_b"], ["track_b"]),
+    nmos(4, 0.13, ["hold_b", "filt", "hold_b"], ["track_b", "track_b"]),
     ("ntap",),
     pmos(1, 0.13, ["vdd", "track_b_b"], ["track_b"]),
-    pmos(4, 0.13, ["hold_b", "filt"], ["track_b_b"]),
+    pmos(8, 0.13, ["hold_b", "filt", "hold_b"], ["track_b_b", "track_b_b"]),
 ]
 placed_a, end_a = pack(track_a, array_x + 0.6)
 width_b = pack(track_b, 0.0)[1]

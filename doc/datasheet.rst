@@ -164,12 +164,12 @@ The package rows read the pin frame, v(rf_out) over the board side of the rf_in 
      - 1.21% (ff_cold, band 1, low ends)
    * - Rollett K, 32 codes, 10 MHz to 20 GHz
      - above 1
-     - at least 3.29
-     - 2.72 (ff_cold, band 0)
+     - at least 3.53
+     - 2.91 (ff_cold, band 0)
    * - abs(delta), same sweep
      - below 1
      - at most 0.871
-     - 0.884 (ss_hot, band 3)
+     - 0.883 (ss_hot, band 2)
 
 The specification's stability rows are judged in the reference package, with port 1 at the rf_in pin and port 2 across the mixer input, from rf_out to vss on chip. ``make package`` sweeps the bond of each pin in turn with the others at the reference package, and its page gives the greatest inductance of each pin that keeps HR3 and K at every band. Its run at commit 3a7ae4f (2026-12-24, tt, ``ss_cold`` and ``ff_hot``) gives 1 nH for rf_in and ``vss_rf``, 1 nH for ``vss_in`` from 0.2 nH up, 2 nH for lg and vdd, and 1 nH for vss (1.5 nH at tt). It also finds a lower bound on ``vss_in``: at ``ff_hot``, with ``vss_rf`` at 0.2 nH, HR3 falls to 23.0 dB at band 3 with 0.1 nH on ``vss_in`` and to 17.0 dB at band 1 with none. The ``vss_in`` return is therefore a bond wire of at least 0.2 nH, never a direct short to the paddle.
 
@@ -229,7 +229,7 @@ Each tone sits at least 6 dB below the band's input 1 dB compression point at ev
 Results
 -------
 
-The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit a1c5f4a, 2026-12-24, over the five corners (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C) and the four bands. The drawn core is simulated as extracted, and the follower, bias, decoupler, pads, detector, comparator and logic from their schematics. The gain, HR3, S11 and noise rows are read at bare pads. AC figures are read at the code that the search picks at 27 C and 1.2 V: 3 at tt, 1 or 2 at ss and 5 or 6 at ff.
+The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit 1701c5a, 2026-12-25, over the five corners (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C) and the four bands. Every analog block is simulated as extracted, and the bank decoder and pin buffers from the kit's transistor netlists of its standard cells. The gain, HR3, S11 and noise rows are read at bare pads. AC figures are read at the code that the search picks at 27 C and 1.2 V: 4 at tt, 2 at ss (4 at band 0) and 5 or 6 at ff.
 
 .. list-table::
    :header-rows: 1
@@ -241,28 +241,28 @@ The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run
      - Worst over the corners
    * - gain from the pad to rf_out
      - at least 10 dB
-     - 15.7 to 20.1 dB
-     - 12.9 dB (ff_hot, band 3)
+     - 14.1 to 19.4 dB
+     - 13.1 dB (ff_hot, band 3)
    * - HR3 at the pads
      - at least 25 dB
-     - 34.3 to 39.1 dB
-     - 32.9 dB (ff_cold, band 3)
+     - 33.1 to 38.7 dB
+     - 33.1 dB (tt, band 3)
    * - S11
      - at most -8 dB
-     - -9.5 to -10.8 dB
-     - -8.99 dB (ff_cold, band 1)
+     - -12.6 to -15.3 dB
+     - -8.82 dB (ff_cold, band 3)
    * - noise figure
      - at most 5 dB
-     - 3.12 to 3.33 dB
-     - 4.65 dB (ss_hot, band 3)
+     - 3.16 to 3.35 dB
+     - 4.72 dB (ss_hot, band 3)
    * - Rollett K, reference package, 32 codes
      - above 1
-     - at least 3.29
-     - 2.72 (ff_cold, band 0)
+     - at least 3.53
+     - 2.91 (ff_cold, band 0)
    * - abs(delta), reference package, 32 codes
      - below 1
      - at most 0.871
-     - 0.884 (ss_hot, band 3)
+     - 0.883 (ss_hot, band 2)
    * - receive power
      - at most 12 mW at tt
      - 7.49 mW
@@ -273,40 +273,40 @@ The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run
      - 166 mV (ff_hot)
    * - fine step
      - at most 2%
-     - 1.76 to 1.80%
-     - 1.85% (ss_cold, band 0)
+     - 1.80 to 1.86%
+     - 1.97% (ss_cold, band 0)
    * - trim tone backoff from P1dB
      - at least 6 dB
-     - 10.6 to 11.3 dB
-     - 8.0 dB (ss_cold, band 3)
+     - 11.0 to 11.6 dB
+     - 8.0 dB (ss_cold, band 1)
    * - wrong trim decisions on a 3% step, 8 mismatch samples
      - 0
      - 0
-     - 0; least step 5.9 mV (ss_hot), greatest droop over 1.4 us 0.76 mV (ff_hot)
+     - 0; least step 5.4 mV (ss_hot), greatest droop over 1.4 us 0.38 mV (ff_hot)
    * - centre after the on-chip trim, 830 MHz
      - at most 3%
-     - 1.26%
-     - 1.53% (ss_cold)
+     - 0.31%
+     - 2.03% (ff_cold)
    * - receive gain after trim
      - at least 10 dB at tt
-     - 17.4 dB
+     - 15.9 dB
      -
    * - model centre after trim, 3 supplies
      - at most 3%
-     - 1.17 to 1.47%
-     - 1.47% (tt, band 3, 1.32 V)
+     - 0.09 to 0.95%
+     - 1.37% (ss_hot, band 3, 1.08 V)
    * - model pad gain against the extracted chain
      - at most 1 dB
      - 0.04 to 0.09 dB
-     - 0.10 dB (ss_hot, band 0, 1.08 V)
+     - 0.12 dB (ss_hot, band 0, 1.08 V)
    * - trim logic at 50 MHz, routed
      - 0 violations, slack at least 0
      - 0 violations
      - setup 10.7 ns, hold 0.117 ns (fast corner)
 
-The search keeps the code with the largest detected level at the target. The lower codes have a little more peak gain, so the trimmed code can sit one step from the code nearest the target (1.26% after trim against 0.51% at the reset code at tt), within the limit at every corner.
+The search keeps the code with the largest detected level at the target. The lower codes have a little more peak gain, so the trimmed code can sit one step from the code nearest the target. The transient steps at a 24th of a period also pull the loop 0.6% low, and at the fast corners the trim stores code 5 where the .ac search finds 6 (1.95 to 2.03% after trim), within the limit at every corner.
 
-The noise figure stays 0.35 dB inside its limit and S11 0.99 dB inside its limit at the worst corner, against margins of 0.3 dB and 1 dB aimed for.
+The noise figure stays 0.28 dB inside its limit and S11 0.82 dB inside its limit at the worst corner, against margins of 0.3 dB and 1 dB aimed for, so both fall short of those aims.
 
 Unmet rows
 ----------
@@ -320,23 +320,23 @@ Unmet rows
      - Reason
    * - fine span
      - at least 14%
-     - 11.9 to 12.3% at tt, 11.3% at ff_hot band 0
+     - 12.5% at tt, 11.7% at ff_hot band 0
      - Seven steps of at most 2% reach 14% only if every step is exactly 2% at every corner, while the steps move by 3 to 5% between the slow and fast corners. Three attempts are recorded in the design failures.
    * - package noise figure (the project's own row)
      - at most 5 dB
-     - 5.34 dB at ss_hot band 1; 5.19 dB in the second of three attempts
+     - 5.33 dB at ss_hot band 1; 5.19 dB in the second of three attempts
      - The rf_in and ``vss_in`` bonds in series with cp lower the series source resistance by 1.3 to 1.6 times. Raising it again with a smaller cp costs the bare-pad S11 at the fast corners. Three attempts are recorded in the design failures.
    * - IIP3 (stretch)
      - at least -12 dBm
-     - -23.8 dBm
+     - -23.4 dBm
      - the high gate voltage gain of the series resonance compresses the stage early
 
-The stretch noise figure at tt (at most 3.5 dB) is now met, at 3.12 to 3.33 dB.
+The stretch noise figure at tt (at most 3.5 dB) is met, at 3.16 to 3.35 dB.
 
 Plots
 -----
 
-The plots are generated by scripts/plots.py (``make plots``) from the sign-off run named under Results, with the trim bench's netlist at tt: the drawn core as extracted and the other cells from their schematics.
+The plots are generated by scripts/plots.py (``make plots``) from the sign-off run named under Results, with the trim bench's netlist at tt: every analog block as extracted.
 
 .. figure:: plots/fine_codes.png
 
@@ -350,6 +350,113 @@ The plots are generated by scripts/plots.py (``make plots``) from the sign-off r
 
    The macro trimming itself at 830 MHz, tt: fine code, the two held levels and the comparator's strobe and decision, and the tester's store.
 
+Layout
+------
+
+Every analog block is drawn on the kit's PCells by one KLayout script in layout/, extracted by Magic through the sign-off, and judged alone by its own configuration of kind analog at the five corners. The models configuration simulates all of them as extracted. The rf pad's netlist is the project's own (cells/rf_pad_extracted.spice), because Magic extracts no ESD device. It holds the kit's two ESD devices and the pad's wiring capacitance at Magic's values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 38 38
+
+   * - Cell
+     - Area
+     - Matching and layout
+     - Own row
+   * - core
+     - 60350 um2
+     - Matched unit capacitors of both banks, each switch under its plate, the cascode stage on the ``vss_rf`` rail
+     - ``core_hr3``: HR3 of the core alone from the pad to the cascode output, at least 25 dB
+   * - follower
+     - 3383 um2
+     - Device and tail each 25 unit fingers of 4 by 0.13 um, the bias diode's finger, with a dummy at each end; the tail's drains rise on 13 Metal2 stripes to ``out``
+     - ``follower_gain``: gain from the stage's output source into 0.5 pF at the band centres, at least -4.5 dB
+   * - bias
+     - 3156 um2
+     - The 4 by 0.13 um diode finger between two dummies, under its 52 by 52 um cap_cmim
+     - ``bias_mirror_error``: a follower tail leg on the drawn diode fed 100 uA, against 2.5 mA, within 20%
+   * - decap
+     - 6866 um2
+     - Two 51.6 by 51.6 um cap_cmim on one Metal5 plate, a TopMetal2 comb for vdd, the 28 by 1.2 um rppd under the gap
+     - ``supply_resonance``: the supply loop with the reference package's vdd and vss bonds, 1.15 to 1.79 GHz
+   * - rf_pad
+     - 9126 um2
+     - The kit's 80 um octagon on TopMetal2 alone, the diodevdd_2kv and diodevss_2kv pair beside it on a Metal3 bus
+     - ``pad_cap``: pad capacitance at 830 MHz at 0 V, at most 140 fF
+   * - detector
+     - 10312 um2
+     - Hold capacitors in halves a b b a between grounded TopMetal1, the rectifier between dummies, each track gate under its halves, the coupling capacitor's bottom plate on ``rf_out``
+     - ``detector_step``: least held-level difference for a 3% step either way at 80 mV peak, the lowest trim level, at least 5 mV
+   * - strongarm
+     - 4194 um2
+     - Input pair of 16 fingers in a b b a a b b a between dummies, the latch and reset devices mirrored about the pair's centre, every p and n net between grounded shields
+     - ``strongarm_offset``: three sigma of the input offset over 10 fixed-seed samples a corner, within 4 mV
+
+The rows of the drawn blocks come from the same CI run, each from its own configuration at the five corners. Every configuration ended SIGNOFF PASS with zero DRC errors and an LVS match.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 22 30
+
+   * - Row
+     - Limit
+     - tt
+     - Worst over the corners
+   * - ``core_hr3``
+     - at least 25 dB
+     - 32.4 to 36.9 dB
+     - 32.4 dB (tt, band 3)
+   * - ``follower_gain``
+     - at least -4.5 dB
+     - -3.06 to -3.79 dB
+     - -4.01 dB (ff_hot, band 0)
+   * - ``bias_mirror_error``
+     - within 20%
+     - -2.9%
+     - -14.7% (ss_cold)
+   * - ``supply_resonance``
+     - 1.15 to 1.79 GHz
+     - 1.457 GHz
+     - 1.390 GHz (ss_hot)
+   * - ``pad_cap``
+     - at most 140 fF
+     - 118.6 fF
+     - 122.4 fF (ss_hot)
+   * - ``detector_step``
+     - at least 5 mV
+     - 7.73 mV
+     - 5.65 mV (ss_hot)
+   * - ``strongarm_offset``
+     - within 4 mV
+     - -1.81 to +2.71 mV
+     - +3.28 mV (ff_hot)
+
+The mirror's spread comes from the leg's drain, which sits at the follower's output (0.38 to 0.73 V) while the diode sits at 0.51 to 0.68 V. The comparator's band moves by up to 1 mV when the extracted devices are numbered afresh, because its ten samples are drawn anew. A run of 30 samples at tt by ``signoff sim`` on its configuration, outside CI on 2026-12-25, gave a sigma of 0.82 mV. ``make rules`` finds no wide-metal spacing violation on any drawn block and no N+ area farther than 12.9 um from a substrate tie.
+
 .. figure:: core_layout.png
 
-   Layout of the drawn core: the cp bank on its ``vss_in`` rail at the left, the gate band lines, the fine array and the stage on the ``vss_rf`` rail.
+   The drawn core: the cp bank on its ``vss_in`` rail at the left, the gate band lines, the fine array and the stage on the ``vss_rf`` rail.
+
+.. figure:: follower_layout.png
+
+   Follower: the tail on the substrate-tie row, the device above it, the coupling capacitor on top and the 80 um gate feed at the left.
+
+.. figure:: bias_layout.png
+
+   Bias mirror: the diode between its dummies under the 52 um cap_cmim.
+
+.. figure:: decap_layout.png
+
+   Decoupler: the two cap_cmim under the vdd comb, the damping rppd in the gap and the vss rail with its ties below.
+
+.. figure:: rf_pad_layout.png
+
+   RF pad: the 80 um octagon and the ESD pair on the pad's Metal3 bus, vdd and vss on the right.
+
+.. figure:: detector_layout.png
+
+   Detector: the device row under its shielded channel, with the coupling, hold and filter capacitors above and the rppd pieces (not drawn in the picture) below.
+
+.. figure:: strongarm_layout.png
+
+   StrongARM comparator: the input pair at the centre of the row, the latch halves mirrored on either side.

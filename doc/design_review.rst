@@ -221,8 +221,8 @@ The drawn core was simulated in a package, one bench at one corner, and the plan
    * - D7
      - The follower, bias, decoupler, pads, detector and comparator are simulated from their schematics, and the core's bench repeats the bias diode and the follower.
      - moderate
-     - Every analog leaf drawn, each with its own configuration and row.
-     - Not built yet. Each leaf stands on the pending list, and so does the ``tool-analog-load-cells`` row.
+     - Every analog leaf drawn, each with its own configuration and row. The models configuration lists every leaf's layout, and the core's bench uses the drawn follower and bias.
+     - The six leaf configurations (``follower_gain``, ``bias_mirror_error``, ``supply_resonance``, ``pad_cap``, ``detector_step`` and ``strongarm_offset``), each with zero DRC errors and an LVS match, and every row of the models configuration on the extracted chain. The ``tool-analog-load-cells`` row left the pending list. The ``tool-rppd-body`` row left it too, because the kit's rppd model carries the body capacitance to its body terminal by itself (7.7 fF for the follower's 80 um feed and 11.0 fF for the core's 115 um feed, from an .ac at 1 GHz with both ends tied), so the capacitance reaches the gate although Magic's own copy stays on a tied-off net.
    * - D8
      - NF was 4.96 dB at ``ss_hot`` band 1 and S11 -9.14 dB at ``ss_cold`` band 0, and CI took 1575 to 1772 s.
      - moderate

@@ -5,18 +5,32 @@ phoqlna is a hard-macro low-noise amplifier for a sub-GHz software-defined recei
 ## Block diagram
 
 ```
- 50 ohm --- rf_in pad ---+--- 22 nH coil (off chip) ---+--- lg pad
- source                  |                              |
-                     cp bank                       gate bank ---- dc block ---- common source + cascode --- follower --- rf_out
-                  (band lines)               (band lines, 7 fine elements)       |  rppd load             |          (mixer, 0.5 pF)
-                     vss_in                      vss_rf                          |  sources on vss        |
-                                                     ^                         rppd gate feed            detector --- comparator
-                                band[1:0] ---- bank_decode (kit cells)         from the bias mirror      (a and b)       |
-                                fine_code[2:0] --+                                                                      v
-                                                 +------------------------------ trim_search (SystemVerilog) <-- cmp_out
-                                fine[2:0], clk, rst_n, trim_start ----------------^    trim_code[2:0], done
+ 50 ohm --- rf_in pad* ---+--- 22 nH coil (off chip) ---+--- lg pad*
+ source                   |                              |
+                     cp bank*                       gate bank* --- dc block* --- common source + cascode* --- follower* --- rf_out
+                  (band lines)                (band lines, 7 fine elements)       |  rppd load*             |          (mixer, 0.5 pF)
+                     vss_in                       vss_rf                          |  sources on vss         |
+                                                      ^                         rppd gate feed*           detector* --- comparator*
+                                band[1:0] ---- bank_decode (kit cells)          from the bias mirror*     (a and b)       |
+                                fine_code[2:0] --+                                                                       v
+                                                 +------------------------------- trim_search (SystemVerilog) <-- cmp_out
+                                fine[2:0], clk, rst_n, trim_start -----------------^    trim_code[2:0], done
+
+ * drawn and extracted; decap* (8 pF, damped) between vdd and vss
 ```
-The drawn core (`core`) holds both banks, their switches and the cascode stage with its dc block and gate feed. A damped 8 pF decoupler sits between vdd and vss beside it. The input loop has a split return. The cp bank returns through its own pin `vss_in`, the gate bank and the core's substrate through `vss_rf`, and the stage through `vss`, so the source's own current at 3 f0 never flows under the gate's reference.
+Every analog block is drawn, each by one KLayout script in layout/, and every bench of the models configuration simulates the extracted netlists from the rf pads to the comparator. The bank decoder and the pin buffers are the kit's standard cells, simulated from the kit's own transistor netlists, and the trim search runs as RTL in the chain and through the kit's stock OpenROAD flow. The drawn core (`core`) holds both banks, their switches and the cascode stage with its dc block and gate feed. The input loop has a split return. The cp bank returns through its own pin `vss_in`, the gate bank and the core's substrate through `vss_rf`, and the stage through `vss`, so the source's own current at 3 f0 never flows under the gate's reference.
+
+| block | cell | layout | judged alone by | its own row |
+|---|---|---|---|---|
+| banks, switches, cascode stage, dc block, gate feed | core | layout/core.py | phoqlna_core | core_hr3 |
+| rf_in and lg pads with the kit's ESD pair | rf_pad | layout/rf_pad.py | phoqlna_pad | pad_cap |
+| bias mirror diode | bias | layout/bias.py | phoqlna_bias | bias_mirror_error |
+| source follower | follower | layout/follower.py | phoqlna_follower | follower_gain |
+| supply decoupler | decap | layout/decap.py | phoqlna_decap | supply_resonance |
+| envelope detector | detector | layout/detector.py | phoqlna_detector | detector_step |
+| StrongARM comparator | strongarm | layout/strongarm.py | phoqlna_strongarm | strongarm_offset |
+| bank decoder, pin buffers | kit standard cells | the kit's | phoqlna (models) | through the chain's rows |
+| trim search | trim_search (RTL) | routed by flow/run.sh | phoqlna (models) | logic, reset and flow rows |
 
 ## Ports
 
@@ -36,41 +50,53 @@ The drawn core (`core`) holds both banks, their switches and the cascode stage w
 
 ## Results
 
-The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/run` on a clean clone of commit a1c5f4a, 2026-12-24, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). The drawn core (both banks, their switches and the cascode stage) is simulated as extracted by the sign-off; the follower, bias, decoupler, pads, detector, comparator and logic are schematic leaves. The band is the worst one for each figure. The specification's gain, HR3, S11 and NF rows are read at bare pads with ideal grounds, and its stability rows in the reference package (see Package). AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner. That code is 3 at every band at tt, 1 or 2 at the slow corners and 5 or 6 at the fast ones, so it lies between 1 and 6 at every band and corner.
+The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/run` on a clean clone of commit 1701c5a, 2026-12-25, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). Every analog block (core, pads, bias, follower, decoupler, detector and comparator) is simulated as extracted by the sign-off, and the bank decoder and pin buffers from the kit's transistor netlists of its standard cells. The sign-off still labels these rows "on the schematic", because it counts the kit's standard cells as cells without a layout. The band is the worst one for each figure. The specification's gain, HR3, S11 and NF rows are read at bare pads with ideal grounds, and its stability rows in the reference package (see Package). AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner. That code is 4 at every band at tt, 2 at the slow corners (4 at band 0) and 5 or 6 at the fast ones.
 
 | row | limit | tt | worst over the corners | netlist | status |
 |---|---|---|---|---|---|
-| gain from the pad | at least 10 dB | 15.7 to 20.1 dB | 12.9 dB (ff_hot, band 3) | extracted core | met |
-| hr3 | at least 25 dB | 34.3 to 39.1 dB | 32.9 dB (ff_cold, band 3) | extracted core | met |
-| s11 | at most -8 dB | -9.5 to -10.8 dB | -8.99 dB (ff_cold, band 1) | extracted core | met |
-| nf | at most 5.0 dB | 3.12 to 3.33 dB | 4.65 dB (ss_hot, band 3) | extracted core | met |
-| nf at tt (stretch) | at most 3.5 dB | 3.12 to 3.33 dB | | extracted core | met |
-| Rollett K, reference package, to 20 GHz | above 1 | at least 3.29 | 2.72 (ff_cold, band 0) | extracted core | met |
-| abs(delta), reference package, to 20 GHz | below 1 | at most 0.871 | 0.884 (ss_hot, band 3) | extracted core | met |
-| receive power | at most 12 mW at tt | 7.49 mW | | extracted core | met |
-| saturation headroom | at least 0 mV | 267 mV | 166 mV (ff_hot) | extracted core | met |
-| fine span | at least 14% | 11.9 to 12.3% | 11.3% (ff_hot, band 0) | extracted core | pending, out of reach |
-| fine step | at most 2% | 1.76 to 1.80% | 1.85% (ss_cold, band 0) | extracted core | met |
-| trim tone backoff | at least 6 dB | 10.6 to 11.3 dB | 8.0 dB (ss_cold, band 3) | extracted core | met |
-| resolve, 8 samples | 0 wrong decisions | 0 | 0 in all 40 samples; least 3% step 5.9 mV (ss_hot) and greatest droop over 1.4 us 0.76 mV (ff_hot) | schematic detector behind the extracted chain's levels | met |
-| centre after the on-chip trim, 830 MHz | at most 3% | 1.26% (code 3) | 1.53% (ss_cold, code 1) | extracted core | met |
-| centre at the reset code (stretch) | none | 0.51% | 3.79% (ss_hot) | extracted core | printed |
-| receive gain after trim | at least 10 dB at tt | 17.4 dB | | extracted core | met |
-| model centre after trim | at most 3% | 1.17 to 1.47% | 1.47% (tt, band 3, 1.32 V) | model fitted to the extracted core | met |
-| model gain against the chain | at most 1 dB | 0.04 to 0.09 dB | 0.10 dB (ss_hot, band 0, 1.08 V) | model against the extracted core | met |
+| gain from the pad | at least 10 dB | 14.1 to 19.4 dB | 13.1 dB (ff_hot, band 3) | extracted chain | met |
+| hr3 | at least 25 dB | 33.1 to 38.7 dB | 33.1 dB (tt, band 3) | extracted chain | met |
+| s11 | at most -8 dB | -12.6 to -15.3 dB | -8.82 dB (ff_cold, band 3) | extracted chain | met |
+| nf | at most 5.0 dB | 3.16 to 3.35 dB | 4.72 dB (ss_hot, band 3) | extracted chain | met |
+| nf at tt (stretch) | at most 3.5 dB | 3.16 to 3.35 dB | | extracted chain | met |
+| Rollett K, reference package, to 20 GHz | above 1 | at least 3.53 | 2.91 (ff_cold, band 0) | extracted chain | met |
+| abs(delta), reference package, to 20 GHz | below 1 | at most 0.871 | 0.883 (ss_hot, band 2) | extracted chain | met |
+| receive power | at most 12 mW at tt | 7.49 mW | | extracted chain | met |
+| saturation headroom | at least 0 mV | 267 mV | 166 mV (ff_hot) | extracted chain | met |
+| fine span | at least 14% | 12.5% | 11.7% (ff_hot, band 0) | extracted chain | pending, out of reach |
+| fine step | at most 2% | 1.80 to 1.86% | 1.97% (ss_cold, band 0) | extracted chain | met |
+| trim tone backoff | at least 6 dB | 11.0 to 11.6 dB | 8.0 dB (ss_cold, band 1) | extracted chain | met |
+| resolve, 8 samples | 0 wrong decisions | 0 | 0 in all 40 samples; least 3% step 5.4 mV (ss_hot) and greatest droop over 1.4 us 0.38 mV (ff_hot) | extracted chain | met |
+| centre after the on-chip trim, 830 MHz | at most 3% | 0.31% (code 4) | 2.03% (ff_cold, code 5) | extracted chain | met |
+| centre at the reset code (stretch) | none | 0.31% | 3.71% (ff_cold) | extracted chain | printed |
+| receive gain after trim | at least 10 dB at tt | 15.9 dB | | extracted chain | met |
+| model centre after trim | at most 3% | 0.09 to 0.95% | 1.37% (ss_hot, band 3, 1.08 V) | model fitted to the extracted chain | met |
+| model gain against the chain | at most 1 dB | 0.04 to 0.09 dB | 0.12 dB (ss_hot, band 0, 1.08 V) | model against the extracted chain | met |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL | met |
 | trim logic flow | 0 violations, slack at least 0 | 0 violations; setup 10.7 / 11.5 ns, hold 0.195 / 0.117 ns (slow / fast) | | routed trim logic | met |
-| iip3 (stretch) | at least -12 dBm | -23.8 dBm | | extracted core | missed |
-| core_hr3 (core alone) | at least 25 dB | | 32.4 dB (tt, band 3) | extracted core | met |
-| package_gain, returns at 0.2 and 0.5 nH | at least 10 dB | 15.6 to 21.6 dB | 13.4 dB (ff_hot, band 3, 0.2 nH) | extracted core | met |
-| package_hr3, returns at 0.2 and 0.5 nH | at least 25 dB | 34.2 to 39.7 dB | 34.0 dB (ss_hot, band 2, 0.5 nH) | extracted core | met |
-| package_s11, rf_in bond at 0.4 and 0.6 nH | at most -8 dB | -11.0 to -17.0 dB | -9.41 dB (ss_hot, band 0, 0.6 nH) | extracted core | met |
-| package_nf | at most 5.0 dB | 3.65 to 3.82 dB | 5.34 dB (ss_hot, band 1) | extracted core | pending after three attempts (best 5.19 dB) |
-| package_centre, bonds and coil at both ends | at most 3% | 0.00 to 1.12% | 1.21% (ff_cold, band 1) | extracted core | met |
+| iip3 (stretch) | at least -12 dBm | -23.4 dBm | | extracted chain | missed |
+| package_gain, returns at 0.2 and 0.5 nH | at least 10 dB | 14.6 to 20.8 dB | 13.6 dB (ff_hot, band 3, 0.2 nH) | extracted chain | met |
+| package_hr3, returns at 0.2 and 0.5 nH | at least 25 dB | 34.6 to 39.5 dB | 33.3 dB (ss_hot, band 3, 0.5 nH) | extracted chain | met |
+| package_s11, rf_in bond at 0.4 and 0.6 nH | at most -8 dB | -9.94 to -40.0 dB | -9.19 dB (ss_hot, band 0, 0.6 nH) | extracted chain | met |
+| package_nf | at most 5.0 dB | 3.69 to 3.86 dB | 5.33 dB (ss_hot, band 1) | extracted chain | pending after three attempts (best 5.19 dB) |
+| package_centre, bonds and coil at both ends | at most 3% | 0.01 to 1.22% | 1.29% (ff_cold, band 0) | extracted chain | met |
+| model_centre_830, the band line fault's row | at most 3% | 0.36% | 0.99% (ss_cold) | model fitted to the extracted chain | met |
 
-At the worst corner the noise figure is 0.35 dB inside its limit and S11 0.99 dB inside its limit, against margins of 0.3 dB and 1 dB aimed for, so the S11 margin falls 0.01 dB short.
+The drawn follower loses 0.3 to 0.4 dB more than the estimated one, so the gain is lower than at the last commit with schematic leaves. At the worst corner the noise figure is 0.28 dB inside its limit and S11 0.82 dB inside its limit, against margins of 0.3 dB and 1 dB aimed for, so both fall short of those aims. The trim at the fast corners stores code 5 where the .ac search finds 6, because its transient steps at a 24th of a period pull the loop low, and the centre error there is 1.95 to 2.03%.
 
-The core alone is judged by `signoff run signoff/phoqlna_core.toml` in the same run, which ended SIGNOFF PASS with zero DRC errors and an LVS match, and caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`). The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending. `make rules` finds the largest distance of an N+ area from a substrate tie at 12.9 um and no wide-metal spacing violation. The three planted faults of the models configuration (gate feed short, band line 1 capacitor typed short, trim code left out of reset) were caught. CI printed a wall time of 1575 s. The clean-clone run of commit 5a424e1 (2026-12-25), with the same circuits, gave the same row figures and verdicts in 1709 s. Only SIGNOFF PASS from `signoff run` is signed off.
+Each drawn block is judged alone by its own configuration in the same run, and every one ended SIGNOFF PASS with zero DRC errors and an LVS match:
+
+| configuration | row | limit | tt | worst over the corners |
+|---|---|---|---|---|
+| phoqlna_core | core_hr3, the core alone from the pad to the cascode output | at least 25 dB | 32.4 to 36.9 dB | 32.4 dB (tt, band 3) |
+| phoqlna_pad | pad_cap at 830 MHz and 0 V | at most 140 fF | 118.6 fF | 122.4 fF (ss_hot) |
+| phoqlna_bias | bias_mirror_error, a follower tail leg on the drawn diode | within 20% | -2.9% | -14.7% (ss_cold) |
+| phoqlna_follower | follower_gain into 0.5 pF | at least -4.5 dB | -3.06 to -3.79 dB | -4.01 dB (ff_hot, band 0) |
+| phoqlna_decap | supply_resonance with the package's vdd and vss bonds | 1.15 to 1.79 GHz | 1.457 GHz | 1.390 GHz (ss_hot) |
+| phoqlna_detector | detector_step, 3% at 80 mV peak | at least 5 mV | 7.73 mV | 5.65 mV (ss_hot) |
+| phoqlna_strongarm | strongarm_offset, 3 sigma over 10 samples | within 4 mV | -1.81 to +2.71 mV | +3.28 mV (ff_hot) |
+
+phoqlna_core caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`). The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending, and caught its three planted faults (gate feed short, band line 1 capacitor typed short, trim code left out of reset). `make rules` finds no wide-metal spacing violation on any drawn block, and the largest distance of an N+ area from a substrate tie is 12.9 um (core) and at most 10.5 um in the leaves. CI printed a wall time of 1790 s. Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Package
 
@@ -96,7 +122,7 @@ Two commands cover normal work:
 | `make sim` | the whole macro trims itself at 830 MHz and then amplifies, at the typical corner |
 | `make test` | builds everything from source, runs the unit and logic tests, then `signoff run` on each configuration in signoff/ |
 
-`make corners` runs the sign-off at every corner. `make layout` draws the core (build/layout/core.gds), `make lvs` and `make pex` run its match and its extraction, and `make rules` measures LU.b and the wide-metal spacing on it with tools/layout_rules.py. `make model` runs the real-number model bench at tt for every band and supply, and `make flow` takes the trim logic through the kit's stock OpenROAD flow into build/flow. Outside CI, `make mc` (30 mismatch samples of resolve, tune and rf at tt), `make crossings` (the corner crossings) and `make package` (the pin inductance sweep) write doc/mismatch.rst, doc/crossings.rst and doc/package.rst, and `make plots` writes the datasheet's plots from the last sign-off run.
+`make corners` runs the sign-off at every corner. `make layout` draws every block into build/layout (the core and the six leaves), `make lvs` and `make pex` run the core's match and its extraction, `make rules` measures LU.b and the wide-metal spacing on every drawn block with tools/layout_rules.py, and `make picture` redraws the layout pictures in doc/. `make model` runs the real-number model bench at tt for every band and supply, and `make flow` takes the trim logic through the kit's stock OpenROAD flow into build/flow. Outside CI, `make mc` (30 mismatch samples of resolve, tune and rf at tt), `make crossings` (the corner crossings) and `make package` (the pin inductance sweep) write doc/mismatch.rst, doc/crossings.rst and doc/package.rst, and `make plots` writes the datasheet's plots from the last sign-off run.
 
 ## Tools
 
@@ -106,8 +132,8 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | folder | contents |
 |---|---|
-| cells | xschem leaf cells and their symbols (library.sch places each once so that one netlist holds them all), and the core's SPICE schematic core.spice, typed out by cells/gen/core.py from the size table cells/gen/core_table.py |
-| layout | the KLayout script that draws the core from the same size table, its make rules and the script of its picture |
+| cells | xschem leaf cells and their symbols (library.sch places each once so that one netlist holds them all; detector.sch and strongarm.sch are typed out by cells/gen), the core's SPICE schematic core.spice, typed out by cells/gen/core.py from the size table cells/gen/core_table.py, and rf_pad_extracted.spice, the pad's own extracted netlist, because Magic extracts no ESD device |
+| layout | one KLayout script for each drawn block (core.py draws the core from the same size table), place.py with the helpers that place the kit's PCells, draw via stacks and label ports, the make rules and the script of the pictures |
 | spice | hand-written SPICE above the leaves: receive chain, macro, trim logic bridge |
 | rtl | trim search, bank decoder and the logic flow's wrapper in SystemVerilog; rtl/model holds the real-number model |
 | flow | the OpenROAD flow script of the trim logic, its configuration and constraints |
@@ -115,5 +141,5 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 | tools | the Rollett K and delta tool, and the own measure of LU.b and the wide-metal spacing |
 | scripts | decoder synthesis, the sign-off of every configuration at once, and the datasheet's plot script |
 | tests | unit tests of the tool, Icarus tests of the logic, planted faults |
-| signoff | the two sign-off configurations (phoqlna, kind models, and phoqlna_core, kind analog, for the drawn core), the locked limits and the pending list |
+| signoff | the sign-off configurations (phoqlna, kind models, for the whole chain, and one of kind analog for each drawn block: phoqlna_core and the six leaves), the locked limits and the pending list |
 | doc | datasheet and its plots, design review, design failures, input network, crossings, mismatch and package tables, the core's picture |

@@ -227,4 +227,4 @@ The drawn core was simulated in a package, one bench at one corner, and the plan
      - NF was 4.96 dB at ``ss_hot`` band 1 and S11 -9.14 dB at ``ss_cold`` band 0, and CI took 1575 to 1772 s.
      - moderate
      - cp lowered 7.5% and the base fine switches doubled. The trim transient ends at 2.1 us, because the production tester starts its search three clock cycles after reset instead of ten.
-     - ``nf`` at most 4.65 dB (``ss_hot`` band 3, 0.35 dB inside the limit) and ``s11`` at most -8.99 dB (``ff_cold`` band 1, 0.99 dB inside). ``.ci/run`` printed 1575 s with the package rows added.
+     - ``nf`` and ``s11``: with every leaf drawn, at most 4.72 dB (``ss_hot`` band 3, 0.28 dB inside the limit) and -8.82 dB (``ff_cold`` band 3, 0.82 dB inside), both short of the margins aimed for. ``.ci/run`` printed 1790 s with every leaf drawn.

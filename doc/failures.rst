@@ -219,4 +219,4 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
      - One-finger replicas at the follower's node voltages, as the core already had. The margins are the same as on the schematic follower, 267 mV at tt and 166 mV at ``ff_hot``.
    * - The clean-clone CI run with every leaf drawn took 2210 s against its 30 minutes (2026-12-25)
      - The trim transients started only at 896 s of the models run, behind 4664 core-seconds of ``resolve``, and the band line fault reran the model's 60 runs at every corner on two workers for 400 s.
-     - The band line fault aims at a row of the model's centre at 830 MHz and 1.2 V alone (5 runs), which shares its runs with the locked row. The resolve transient runs with a truncation error tolerance of 12 instead of 7, a quarter faster, with steps within 0.2 mV of the default at ``ss_hot`` and ``ff_hot``.
+     - The band line fault aims at a row of the model's centre at 830 MHz and 1.2 V alone (5 runs), which shares its runs with the locked row. The resolve transient runs with a truncation error tolerance of 12 instead of 7, a quarter faster, with steps within 0.2 mV of the default at ``ss_hot`` and ``ff_hot``. The clean-clone run of commit 1701c5a took 1790 s, with the trim transients starting at 802 s and the faults done in 80 s.

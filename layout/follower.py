@@ -1,8 +1,6 @@
 import sys
 from pathlib import Path
 
-import pya
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "layout"))
 from place import begin, label, pcell, rect, stack, um, vias, write

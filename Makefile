@@ -53,6 +53,7 @@ build/xschem/library.spice: $(XSCHEM_CELLS) cells/xschemrc
 	grep -q '^\.subckt rf_pad ' $@
 	grep -q '^\.subckt detector ' $@
 	grep -q '^\.subckt strongarm ' $@
+	grep -q '^\.subckt mixer ' $@
 
 include layout/layout.mk
 include benches/sweeps.mk

@@ -36,3 +36,15 @@ C {lab_pin.sym} 720 820 0 0 {name=lstrongarm2 lab=strongarm_clk}
 C {lab_pin.sym} 880 780 0 0 {name=lstrongarm3 lab=strongarm_out}
 C {lab_pin.sym} 800 740 0 0 {name=lstrongarm4 lab=detector_vdd}
 C {lab_pin.sym} 800 860 0 0 {name=lstrongarm5 lab=detector_vss}
+C {mixer.sym} 1600 800 0 0 {name=xmixer}
+C {lab_pin.sym} 1520 750 0 0 {name=lmixer0 lab=mixer_in}
+C {lab_pin.sym} 1520 770 0 0 {name=lmixer1 lab=mixer_lo0}
+C {lab_pin.sym} 1520 790 0 0 {name=lmixer2 lab=mixer_lo1}
+C {lab_pin.sym} 1520 810 0 0 {name=lmixer3 lab=mixer_lo2}
+C {lab_pin.sym} 1520 830 0 0 {name=lmixer4 lab=mixer_lo3}
+C {lab_pin.sym} 1680 750 0 0 {name=lmixer5 lab=mixer_bb_ip}
+C {lab_pin.sym} 1680 770 0 0 {name=lmixer6 lab=mixer_bb_qp}
+C {lab_pin.sym} 1680 790 0 0 {name=lmixer7 lab=mixer_bb_in}
+C {lab_pin.sym} 1680 810 0 0 {name=lmixer8 lab=mixer_bb_qn}
+C {lab_pin.sym} 1600 720 0 0 {name=lmixer9 lab=mixer_vdd}
+C {lab_pin.sym} 1600 880 0 0 {name=lmixer10 lab=mixer_vss}

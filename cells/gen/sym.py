@@ -37,3 +37,7 @@ symbol(CELLS / "detector.sym",
 symbol(CELLS / "strongarm.sym",
        [("in_p", "in"), ("in_n", "in"), ("clk", "in")],
        [("out", "out")], [("vdd", "inout")], [("vss", "inout")], 80)
+symbol(CELLS / "mixer.sym",
+       [("in", "inout"), ("lo0", "in"), ("lo1", "in"), ("lo2", "in"), ("lo3", "in")],
+       [("bb_ip", "inout"), ("bb_qp", "inout"), ("bb_in", "inout"), ("bb_qn", "inout")],
+       [("vdd", "inout")], [("vss", "inout")], 120)

@@ -39,13 +39,13 @@ C {lab_pin.sym} 20 330 0 0 {name=l19 lab=lo0_b}
 C {lab_pin.sym} 20 390 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} -20 360 0 0 {name=l21 lab=lo0}
 C {lab_pin.sym} 20 360 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=M3 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 180 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 150 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 280 210 0 0 {name=l24 lab=gate0}
 C {lab_pin.sym} 240 180 0 0 {name=l25 lab=lo0_b}
 C {lab_pin.sym} 280 180 0 0 {name=l26 lab=vdd}
 T {gate driver, 20 ps edges into 40 fF} 300 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 360 0 0 {name=M4 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 360 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 330 0 0 {name=l27 lab=gate0}
 C {lab_pin.sym} 280 390 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 240 360 0 0 {name=l29 lab=lo0_b}
@@ -78,12 +78,12 @@ C {lab_pin.sym} 540 330 0 0 {name=l47 lab=lo1_b}
 C {lab_pin.sym} 540 390 0 0 {name=l48 lab=vss}
 C {lab_pin.sym} 500 360 0 0 {name=l49 lab=lo1}
 C {lab_pin.sym} 540 360 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 180 0 0 {name=M13 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 180 0 0 {name=M13 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 150 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 800 210 0 0 {name=l52 lab=gate1}
 C {lab_pin.sym} 760 180 0 0 {name=l53 lab=lo1_b}
 C {lab_pin.sym} 800 180 0 0 {name=l54 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 360 0 0 {name=M14 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 360 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 330 0 0 {name=l55 lab=gate1}
 C {lab_pin.sym} 800 390 0 0 {name=l56 lab=vss}
 C {lab_pin.sym} 760 360 0 0 {name=l57 lab=lo1_b}
@@ -114,12 +114,12 @@ C {lab_pin.sym} 1060 330 0 0 {name=l75 lab=lo2_b}
 C {lab_pin.sym} 1060 390 0 0 {name=l76 lab=vss}
 C {lab_pin.sym} 1020 360 0 0 {name=l77 lab=lo2}
 C {lab_pin.sym} 1060 360 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 180 0 0 {name=M23 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 180 0 0 {name=M23 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 150 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 1320 210 0 0 {name=l80 lab=gate2}
 C {lab_pin.sym} 1280 180 0 0 {name=l81 lab=lo2_b}
 C {lab_pin.sym} 1320 180 0 0 {name=l82 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=M24 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=M24 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 0 {name=l83 lab=gate2}
 C {lab_pin.sym} 1320 390 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 1280 360 0 0 {name=l85 lab=lo2_b}
@@ -150,12 +150,12 @@ C {lab_pin.sym} 1580 330 0 0 {name=l103 lab=lo3_b}
 C {lab_pin.sym} 1580 390 0 0 {name=l104 lab=vss}
 C {lab_pin.sym} 1540 360 0 0 {name=l105 lab=lo3}
 C {lab_pin.sym} 1580 360 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 180 0 0 {name=M33 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 180 0 0 {name=M33 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1840 150 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 1840 210 0 0 {name=l108 lab=gate3}
 C {lab_pin.sym} 1800 180 0 0 {name=l109 lab=lo3_b}
 C {lab_pin.sym} 1840 180 0 0 {name=l110 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 360 0 0 {name=M34 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 360 0 0 {name=M34 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 330 0 0 {name=l111 lab=gate3}
 C {lab_pin.sym} 1840 390 0 0 {name=l112 lab=vss}
 C {lab_pin.sym} 1800 360 0 0 {name=l113 lab=lo3_b}

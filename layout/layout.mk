@@ -1,7 +1,7 @@
 # layouts, match and extraction
 CORE_CONFIG := signoff/phoqlna_core.toml
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := core follower bias decap rf_pad detector strongarm
+DRAWN := core follower bias decap rf_pad detector strongarm mixer
 GDS := $(DRAWN:%=build/layout/%.gds)
 
 .PHONY: layout lvs pex picture

@@ -20,9 +20,9 @@ for k, (lo, bb) in enumerate(PATHS):
     s.mos("pmos", "M%d" % (10 * k + 1), X(2 * k), Y(1), mid, lo, "vdd", "vdd", "2u", "0.13u",
           why="input inverter, light on the lo pin" if k == 0 else "")
     s.mos("nmos", "M%d" % (10 * k + 2), X(2 * k), Y(2), mid, lo, "vss", "vss", "1u", "0.13u")
-    s.mos("pmos", "M%d" % (10 * k + 3), X(2 * k + 1), Y(1), gate, mid, "vdd", "vdd", "8u", "0.13u", ng=4,
+    s.mos("pmos", "M%d" % (10 * k + 3), X(2 * k + 1), Y(1), gate, mid, "vdd", "vdd", "8u", "0.13u", ng=2,
           why="gate driver, 20 ps edges into 40 fF" if k == 0 else "")
-    s.mos("nmos", "M%d" % (10 * k + 4), X(2 * k + 1), Y(2), gate, mid, "vss", "vss", "4u", "0.13u", ng=2)
+    s.mos("nmos", "M%d" % (10 * k + 4), X(2 * k + 1), Y(2), gate, mid, "vss", "vss", "4u", "0.13u")
     s.mos("nmos", "M%d" % (10 * k + 5), X(2 * k), Y(3), bb, gate, "mix_in", "vss", "5u", "0.13u", ng=2,
           why="switch half, 66 ohm with its twin at tt, 80 at ss_cold" if k == 0 else "")
     s.mos("nmos", "M%d" % (10 * k + 6), X(2 * k + 1), Y(3), bb, gate, "mix_in", "vss", "5u", "0.13u", ng=2)

@@ -60,6 +60,19 @@ def image_rejection_db(i: complex, q: complex) -> float:
     return 20 * math.log10(wanted / image)
 
 
+def gain_db(output: float, source: float) -> float:
+    if not (output > 0 and source > 0 and math.isfinite(output) and math.isfinite(source)):
+        raise MissingFigure(f"no gain from {source} to {output}")
+    return 20 * math.log10(output / source)
+
+
+# the stage's output per pad volt in the chain over the same per emf volt of the stage's thevenin
+# source in the follower's own bench is the emf that stands for one pad volt
+def pad_gain_db(output: float, emf: float, chain_stage: complex, follower_stage: complex) -> float:
+    """Gain from the pad of an output amplitude that a tone of amplitude emf behind the stage's load gives."""
+    return gain_db(output, emf) + gain_db(abs(chain_stage), abs(follower_stage))
+
+
 def power_dbm(amplitude: float, ohms: float = 50.0) -> float:
     if amplitude <= 0:
         raise MissingFigure("no power to convert")

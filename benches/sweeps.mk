@@ -10,8 +10,12 @@ CROSSING_SIM = signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 
 PACKAGE_CORNERS ?= tt ss_cold ff_hot
 PACKAGE_JOBS ?= 2
 PACKAGE_SIM = signoff sim benches/package.toml package --samples 0 -j 1 --corner
+MIXER_CORNERS ?= tt ss_cold ss_hot ff_cold ff_hot
+MIXER_BANDS ?= 0,1,2,3
+MIXER_JOBS ?= 2
+MIXER_SIM = signoff sim benches/mixer.toml mixer_chain --samples 0 --at band=$(MIXER_BANDS) -j $(MIXER_JOBS) --corner
 
-.PHONY: rules mc crossings package
+.PHONY: rules mc crossings package mixer
 
 # own measure of LU.b and the wide-metal spacing on every drawn block
 rules: $(DRAWN:%=build/layout/%.gds)
@@ -62,3 +66,20 @@ package: build
 		--command "$(PACKAGE_SIM) CORNER" --date $$(date +%F) --commit $$commit \
 		--minutes $$(( ($$(date +%s) - start + 30) / 60 )) \
 		$(foreach corner,$(PACKAGE_CORNERS),$(SWEEPS)/package/$(corner))
+
+# whole-chain transients with the mixer, every band and corner, each of a few minutes; the page is
+# written even where a point misses or fails, and the target then fails with the run's status
+mixer: build
+	rm -rf $(SWEEPS)/mixer
+	mkdir -p $(SWEEPS)/mixer
+	commit=$$(git log -1 --format=%h) && test -n "$$commit" || exit 1; \
+	start=$$(date +%s); status=0; \
+	for corner in $(MIXER_CORNERS); do \
+		$(MIXER_SIM) $$corner --out $(SWEEPS)/mixer/$$corner > $(SWEEPS)/mixer/$$corner.log 2>&1 || status=1; \
+		tail -n 1 $(SWEEPS)/mixer/$$corner.log; \
+	done; \
+	python3 benches/mixer_table.py --config benches/mixer.toml --output doc/mixer.rst \
+		--command "$(MIXER_SIM) CORNER" --date $$(date +%F) --commit $$commit --bands $(MIXER_BANDS) \
+		--minutes $$(( ($$(date +%s) - start + 30) / 60 )) \
+		$(foreach corner,$(MIXER_CORNERS),$(SWEEPS)/mixer/$(corner)) || status=1; \
+	exit $$status

@@ -14,6 +14,9 @@ btone tone 0 v={sqrt(0.4*pow(10, first_dbm/10))}*pow(10, 0.15*min(floor(time*f0/
 * half the run time of the project's reltol of 1e-4, for a compression point 0.15 dB lower at tt band 1
 .option reltol=1e-3
 
+* klu solver, a fifth faster, with the same compression point at tt band 0
+.option klu
+
 .include include/code_search.sp
 .control
 let period = 1/$target_hz
@@ -60,9 +63,16 @@ if found = 0
   echo "compression not reached below -9 dBm"
   let p1db_dbm = -9
 end
+
+* rf_out at the input 1 db point, the small-signal output raised by the input less 1 db
+let p1db_rf_out_mv = 1e3*amplitude[0]*10^((p1db_dbm + 36 - 1)/20)
+if found = 0
+  let p1db_rf_out_mv = 1e3*amplitude[9]
+end
 let backoff_db = p1db_dbm - $tone_dbm
 echo "tone_dbm = $tone_dbm"
 echo "p1db_dbm = $&p1db_dbm"
 echo "backoff_db = $&backoff_db"
+echo "p1db_rf_out_mv = $&p1db_rf_out_mv"
 .endc
 .end

@@ -1,6 +1,8 @@
 export PDK := ihp-sg13g2
 XSCHEM_CELLS := $(wildcard cells/*.sch cells/*.sym)
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the models configuration first, as the sign-off script gives it the cores first
+MODELS_CONFIG := signoff/phoqlna.toml
+CONFIGS := $(MODELS_CONFIG) $(filter-out $(MODELS_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 .PHONY: all build netlist sim corners test unit signoff model flow plots

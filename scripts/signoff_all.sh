@@ -1,13 +1,17 @@
 #!/usr/bin/env bash
 set -u
 
-# every configuration at once, because the drawn core's own run is short and mostly single-threaded
+# every configuration at once. The first one, the models run whose trim transients set the length of
+# CI, keeps the normal priority, and the drawn blocks' own runs take the cores that it leaves idle.
 jobs=$1
 shift
 mkdir -p build
+priority=0
 for config in "$@"; do
     name=$(basename "$config" .toml)
-    (signoff run "$config" -j "$jobs" > "build/$name.signoff.log" 2>&1; echo $? > "build/$name.signoff.status") &
+    (nice -n "$priority" signoff run "$config" -j "$jobs" > "build/$name.signoff.log" 2>&1
+     echo $? > "build/$name.signoff.status") &
+    priority=10
 done
 wait
 

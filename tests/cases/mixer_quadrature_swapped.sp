@@ -6,6 +6,7 @@ vq q 0 sin(0 0.8 5e6 0 0 100)
 ri i 0 1k
 rq q 0 1k
 .control
+set num_threads=1
 tran 0.5n 400n
 let i_out = v(q)
 let q_out = v(i)

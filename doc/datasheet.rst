@@ -123,14 +123,19 @@ The specification's rows hold at bare pads with ideal grounds. The macro is also
    * - vss
      - 0.5 nH, two wires
      -
-   * - vss_rf and vss_in
-     - 0.2 nH each, down-bonds to the exposed pad
-     - HR3 holds from 0.2 to 0.5 nH on both
+   * - vss_rf
+     - 0.2 nH, a down-bond to the exposed pad
+     - HR3 holds from 0.2 to 0.5 nH
+   * - vss_in
+     - 0.2 nH, a down-bond to the exposed pad
+     - 0.2 to 0.25 nH, where S11 holds; HR3 holds from 0.2 to 0.5 nH
    * - iref and the logic pins
      - 1.0 nH
      -
 
 The board must provide the 50 ohm source at the rf_in pin, the coil between the rf_in and lg pins (20.6 nH within 2% with a Q of 30 for the reference package, 22 nH at bare pads), the exposed pad as the ground of the source and the coil, and 100 uA into iref. The coil for the package is shorter than the bare-pad coil by the package's own pull: the lg bond adds 1 nH to the loop, and the rf_in and ``vss_in`` bonds in series with cp raise its effective value. The mixer's 0.5 pF sits on chip at vss. The 8 pF decoupler between vdd and vss resonates with the package's 1.5 nH at 1.45 GHz, damped by 13 ohm, between band 0 and the third harmonic of band 3.
+
+The rf_in and ``vss_in`` bonds are both in series with cp, and S11 holds for 0.6 to 0.85 nH of series inductance in that path (the rf_in bond plus the ``vss_in`` bond) with ``vss_rf`` at 0.2 nH. The ``vss_in`` bond is therefore held to 0.2 to 0.25 nH, narrower than the 0.5 nH up to which HR3 holds: with the rf_in bond at 0.6 nH, 0.3 nH on ``vss_in`` gives -8.11 dB and 0.5 nH -6.81 dB at ``ss_hot`` band 0 (``signoff sim signoff/phoqlna.toml package_rf --corner ss_hot`` with the bonds set by ``--at``, 2026-12-25).
 
 The package rows read the pin frame, v(rf_out) over the board side of the rf_in bond, at the code that the search finds in the package. The figures below come from the same CI run as the Results.
 
@@ -144,24 +149,24 @@ The package rows read the pin frame, v(rf_out) over the board side of the rf_in 
      - Worst over the corners
    * - gain from the rf_in pin, returns at 0.2 and 0.5 nH
      - at least 10 dB
-     - 15.6 to 21.6 dB
-     - 13.4 dB (ff_hot, band 3, 0.2 nH)
+     - 14.6 to 20.8 dB
+     - 13.6 dB (ff_hot, band 3, 0.2 nH)
    * - HR3 in the pin frame, returns at 0.2 and 0.5 nH
      - at least 25 dB
-     - 34.2 to 39.7 dB
-     - 34.0 dB (ss_hot, band 2, 0.5 nH)
-   * - S11 at the pin, rf_in bond at 0.4 and 0.6 nH
+     - 34.6 to 39.5 dB
+     - 33.3 dB (ss_hot, band 3, 0.5 nH)
+   * - S11 at the pin, rf_in with ``vss_in`` bond at 0.4 with 0.2 nH and at 0.6 with 0.25 nH
      - at most -8 dB
-     - -11.0 to -17.0 dB
-     - -9.41 dB (ss_hot, band 0, 0.6 nH)
+     - -9.91 to -39.2 dB
+     - -8.64 dB (ss_hot, band 0, 0.6 with 0.25 nH)
    * - noise figure at the pin
      - at most 5 dB
-     - 3.65 to 3.82 dB
-     - 5.34 dB (ss_hot, band 1), unmet
+     - 3.69 to 3.86 dB
+     - 5.33 dB (ss_hot, band 1), unmet
    * - centre after the search, bonds and coil at both ends together
      - at most 3%
-     - 0.00 to 1.12%
-     - 1.21% (ff_cold, band 1, low ends)
+     - 0.01 to 1.22%
+     - 1.29% (ff_cold, band 0, low ends)
    * - Rollett K, 32 codes, 10 MHz to 20 GHz
      - above 1
      - at least 3.53
@@ -229,7 +234,7 @@ Each tone sits at least 6 dB below the band's input 1 dB compression point at ev
 Results
 -------
 
-The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit 1701c5a, 2026-12-25, over the five corners (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C) and the four bands. Every analog block is simulated as extracted, and the bank decoder and pin buffers from the kit's transistor netlists of its standard cells. The gain, HR3, S11 and noise rows are read at bare pads. AC figures are read at the code that the search picks at 27 C and 1.2 V: 4 at tt, 2 at ss (4 at band 0) and 5 or 6 at ff.
+The figures come from ``signoff run signoff/phoqlna.toml -j 8`` inside ``.ci/run`` on a clean clone of commit d972289, 2026-12-25, over the five corners (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C) and the four bands. Every analog block is simulated as extracted, and the bank decoder and pin buffers from the kit's transistor netlists of its standard cells. The gain, HR3, S11 and noise rows are read at bare pads. AC figures are read at the code that the search picks at 27 C and 1.2 V: 4 at tt, 2 at ss (4 at band 0) and 5 or 6 at ff.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +326,7 @@ Unmet rows
    * - fine span
      - at least 14%
      - 12.5% at tt, 11.7% at ff_hot band 0
-     - Seven steps of at most 2% reach 14% only if every step is exactly 2% at every corner, while the steps move by 3 to 5% between the slow and fast corners. Three attempts are recorded in the design failures.
+     - Seven steps of at most 2% reach 14% only if every step is exactly 2% at every corner, while the steps move by 3 to 5% between the slow and fast corners. The sign-off reports the row as unmet and recorded out of reach, with the record of each of its three attempts in doc/attempts.
    * - package noise figure (the project's own row)
      - at most 5 dB
      - 5.33 dB at ss_hot band 1; 5.19 dB in the second of three attempts
@@ -330,13 +335,113 @@ Unmet rows
      - at least -12 dBm
      - -23.4 dBm
      - the high gate voltage gain of the series resonance compresses the stage early
+   * - CI wall time (the project's aim)
+     - at most 30 minutes on 8 cores
+     - 2466 s
+     - The mixer's own configuration and the receiver's rows add about 4,700 core-seconds to a run that took 1459 to 1790 s before. The design failures give the breakdown.
 
 The stretch noise figure at tt (at most 3.5 dB) is met, at 3.16 to 3.35 dB.
+
+Passive mixer
+-------------
+
+The receiver that the macro serves downconverts ``rf_out`` in a hard-switching passive mixer, ``mixer``, a drawn block outside the macro's boundary. spice/receiver.sp joins the two at ``rf_out``, and the macro keeps its specified 0.5 pF load. The coupling capacitor of 42 pF takes ``rf_out`` to ``mix_in``, which 41 kohm of rppd holds at vss, so the four NMOS switches of 10 um see the whole supply as gate drive. Each switch connects ``mix_in`` to its baseband node for a quarter of the LO period, in the order I+, Q+, I-, Q-, and each baseband node integrates on its own 6.9 pF cap_cmim. Each LO pin drives its switch through two inverters, all four alike.
+
+.. list-table:: Mixer pins
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - in
+     - analog
+     - RF input, joined to the macro's ``rf_out``
+   * - lo0 to lo3
+     - in
+     - LO phases I+, Q+, I-, Q-, CMOS at vdd
+   * - bb_ip, bb_qp, bb_in, bb_qn
+     - analog
+     - baseband outputs, at vss dc
+   * - vdd, vss
+     - supply
+     - LO buffers' supply and the switches' return
+
+The coupling was chosen over a lower follower output level, which would have moved every row of the macro. Its six 68 um units take 27,700 um2 of the mixer's 60,125 um2, and the eight 48 um units of c_bb another 18,400 um2. Each path charges through the follower's output resistance (33 to 37 ohm), its switch and the coupling in series with c_bb, with a time constant of 0.47 to 0.90 ns over the corners. The mixer then integrates over its window instead of sampling, and its baseband pole lies at 44 to 85 MHz.
+
+.. list-table:: LO drive and load assumed by the rows
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - LO phases
+     - 0 to vdd, each high for a quarter period, 30 ps edges, through 100 ohm into each lo pin, at the band centre
+   * - lo pin load
+     - 26 fF of wiring and one inverter's input (extracted)
+   * - next stage
+     - 1 pF and 20 kohm to vss at each baseband node
+   * - LO buffer supply power
+     - 0.54 mW at 1070 MHz and tt (a scratch run of the image rejection deck, mismatch sample 6, 2026-12-25)
+
+The trim runs with the LO stopped, all four phases low. Every switch is then open, and the mixer loads ``rf_out`` with 0.30 pF and 26 uS from 640 to 1070 MHz (an .ac of the extracted mixer at tt, 2026-12-25), lighter than the 0.5 pF that the trim rows use. In receive mode the LO runs, the detector is disabled and the comparator idles.
+
+The receiver's rows are the project's own. They come from the same CI run as the Results, on the extracted chain with the drawn mixer, with the LO drive and load above. Every row but the agreement row is composed: the chain's .ac at the searched code gives the stage's output at each tone, and a transient of the drawn follower and mixer alone, fed from the stage's Thevenin source, gives the baseband by ngspice's Fourier analysis over 200 ns, one tone a run. The agreement row runs one transient of the whole chain with the LO running.
+
+.. list-table:: Receiver rows
+   :header-rows: 1
+   :widths: 34 18 22 26
+
+   * - Figure
+     - Limit
+     - tt
+     - Worst over the corners
+   * - gain from the rf_in pad to the differential I output, tone at f_LO + 5 MHz
+     - at least 13 dB
+     - 18.3 to 23.7 dB
+     - 17.2 dB (ff_hot, band 3)
+   * - that gain less the gain for a tone at 3 f_LO + 5 MHz
+     - at least 34 dB
+     - 40.2 to 44.9 dB
+     - 39.0 dB (ss_cold, band 3)
+   * - pad gain into 0.5 pF less pad gain into the running mixer
+     - at most 1 dB
+     - 0.52 to 0.57 dB
+     - 0.65 dB (ff_cold, band 3)
+   * - path time constant
+     - at least 0.4 ns
+     - 0.62 ns
+     - 0.47 ns (ff_cold)
+   * - rf_out amplitude at 1 dB of compression of the follower and mixer (tt and ss_cold)
+     - at least 250 mV
+     - at least 428 mV
+     - 343 mV (ss_cold, band 0)
+   * - power at f_LO into the 50 ohm source, tones off, band 0, 8 mismatch samples
+     - at most -60 dBm
+     - -158.7 dBm
+     - -156.9 dBm (ss_hot); -165.4 dBm at 4 f_LO
+   * - whole-chain transient against the composed bench, tt, band 1
+     - within 0.5 dB
+     - -0.13 dB
+     -
+   * - image rejection of the mixer alone, 1070 MHz + 5 MHz from 33 ohm, 8 mismatch samples (phoqlna_mixer)
+     - at least 30 dB
+     - 43.3 dB
+     - 38.6 dB (ss_cold)
+
+At tt the gain of the follower and mixer falls by only 0.73 to 0.80 dB at the highest level run (430 mV at ``rf_out``), so that swing is a lower bound. The LNA's own ``rf_out`` at its input 1 dB compression point is 309 to 347 mV at tt and 247 to 276 mV at ``ss_cold``, below the mixer's swing at both corners. ``make mixer`` runs the whole-chain transient at every band and corner, and its run at commit 49969e2 (2026-12-25, doc/mixer.rst) gives 17.12 to 23.4 dB, within 0.27 dB of the composed bench at every point.
+
+.. figure:: plots/baseband_spectrum.png
+
+   Differential I output of the receiver at 830 MHz and tt for a tone 5 MHz above f_LO and for one 5 MHz above 3 f_LO, each scaled to a volt at the rf_in pad, from the composed bench's tone runs at the searched code. The bins are 5 MHz apart, one period of the 5 MHz output.
+
+.. figure:: mixer_layout.png
+
+   The drawn mixer, 211 by 285 um. The coupling units are below, the c_bb units above in common centroid (D C B A over A B C D), and between them one row of the buffers and switch halves, A B C D D C B A about the centre with a dummy at each end.
 
 Plots
 -----
 
-The plots are generated by scripts/plots.py (``make plots``) from the sign-off run named under Results, with the trim bench's netlist at tt: every analog block as extracted.
+The plots are generated by scripts/plots.py (``make plots``) from the sign-off run named under Results, with the trim bench's netlist at tt: every analog block as extracted. The receiver's baseband spectrum under Passive mixer reruns the same run's two tone decks of the mixer bench at tt and band 1 and keeps their waveforms.
 
 .. figure:: plots/fine_codes.png
 
@@ -391,6 +496,10 @@ Every analog block is drawn on the kit's PCells by one KLayout script in layout/
      - 4194 um2
      - Input pair of 16 fingers in a b b a a b b a between dummies, the latch and reset devices mirrored about the pair's centre, every p and n net between grounded shields
      - ``strongarm_offset``: three sigma of the input offset over 10 fixed-seed samples a corner, within 4 mV
+   * - mixer
+     - 60125 um2
+     - Buffers and switch halves in one row, A B C D D C B A about the centre between dummies, lo and gate tracks of equal metal between grounded shields, c_bb units D C B A over A B C D, six coupling units on one Metal5 plate under TopMetal2 fingers
+     - ``image_rejection``: I/Q image rejection at 1070 MHz + 5 MHz from 33 ohm, worst of 8 fixed-seed samples a corner, at least 30 dB
 
 The rows of the drawn blocks come from the same CI run, each from its own configuration at the five corners. Every configuration ended SIGNOFF PASS with zero DRC errors and an LVS match.
 
@@ -430,6 +539,10 @@ The rows of the drawn blocks come from the same CI run, each from its own config
      - within 4 mV
      - -1.81 to +2.71 mV
      - +3.28 mV (ff_hot)
+   * - ``image_rejection`` (mixer)
+     - at least 30 dB
+     - 43.3 dB
+     - 38.6 dB (ss_cold)
 
 The mirror's spread comes from the leg's drain, which sits at the follower's output (0.38 to 0.73 V) while the diode sits at 0.51 to 0.68 V. The comparator's band moves by up to 1 mV when the extracted devices are numbered afresh, because its ten samples are drawn anew. A run of 30 samples at tt by ``signoff sim`` on its configuration, outside CI on 2026-12-25, gave a sigma of 0.82 mV. ``make rules`` finds no wide-metal spacing violation on any drawn block and no N+ area farther than 12.9 um from a substrate tie.
 

@@ -228,3 +228,53 @@ The drawn core was simulated in a package, one bench at one corner, and the plan
      - moderate
      - cp lowered 7.5% and the base fine switches doubled. The trim transient ends at 2.1 us, because the production tester starts its search three clock cycles after reset instead of ten.
      - ``nf`` and ``s11``: with every leaf drawn, at most 4.72 dB (``ss_hot`` band 3, 0.28 dB inside the limit) and -8.82 dB (``ff_cold`` band 3, 0.82 dB inside), both short of the margins aimed for. ``.ci/run`` printed 1790 s with every leaf drawn.
+
+Review of the package and the drawn leaves, and of the plan for the mixer
+-------------------------------------------------------------------------
+
+The landed design with every leaf drawn was read block by block and its CI rerun on a clean clone, and the suspect package cases were simulated one bench at a time (L1 and L2). The plan for the passive mixer behind the buffer was then worked by hand (M1 to M5). The mixer is a drawn block of its own outside the macro's boundary, and spice/receiver.sp joins it to the macro at ``rf_out``. Figures in the last column come from the clean-clone ``.ci/run`` named in the README's results unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The sign-off reads each out-of-reach entry of the fine span row as a record file, so the locked text entries gave an error, and the row stood only through the pending list.
+     - moderate
+     - The three attempts are written as records (doc/attempts), each with its design, its figures with band and corner, and the run that made them. The lock names those files.
+     - The models configuration reports ``fine_span`` as unmet and recorded out of reach, at 11.7% (``ff_hot`` band 0).
+   * - L2
+     - The ``vss_in`` bond is in series with cp like the rf_in bond, but the S11 row moved only the rf_in bond. 0.5 nH on ``vss_in`` with the rf_in bond at 0.6 nH gives -6.81 dB at ``ss_hot`` band 0.
+     - moderate
+     - The ``vss_in`` range is narrowed to 0.2 to 0.25 nH, so the cp path's series inductance (rf_in bond plus ``vss_in`` bond) stays within 0.6 to 0.85 nH, which the datasheet states. The S11 row moves both bonds to their ends together.
+     - ``package_s11`` with rf_in at 0.4 nH and ``vss_in`` at 0.2 nH, and with 0.6 nH and 0.25 nH: at most -8.64 dB (``ss_hot`` band 0).
+   * - M1
+     - A 2 pF coupling in series with c_bb and the next stage's 1 pF gives a path time constant of 110 ps against the 391 ps window at 640 MHz, so the mixer samples instead of integrating and its own HR3 falls to 3.6 dB.
+     - serious
+     - The coupling is six times c_bb (42 pF against 6.9 pF) with ``mix_in`` held at vss through 41 kohm of rppd, so the switches see the whole supply as gate drive. Switches of 10 um. The lower follower level, the other choice, would move every row of the macro.
+     - ``mixer_tau`` at least 0.4 ns at every corner: 0.47 ns (``ff_cold``) to 0.90 ns. ``mixer_hr3`` at least 34 dB at every band and corner: 39.0 dB (``ss_cold`` band 3).
+   * - M2
+     - A whole-chain transient with the LO running needs steps near 20 ps and takes minutes, so twenty of them do not fit CI.
+     - serious
+     - One whole-chain transient (tt, band 1) against the composed bench, and the other rows on the composed bench: the chain's .ac at the searched code, then the drawn follower and mixer from the stage's Thevenin source. ``make mixer`` runs the whole-chain transient at every band and corner.
+     - ``mixer_agreement`` within 0.5 dB: -0.13 dB. doc/mixer.rst from ``make mixer``: within 0.27 dB at every band and corner. The receiver's new rows still add about 2,700 core-seconds, and CI printed 2466 s against its aim of 30 minutes.
+   * - M3
+     - Matched paths kick only at 4 f_LO, and the third-order product of the two tones lands on f_LO, so a leakage row read with the tones on passes for any mixer.
+     - moderate
+     - The tones are off, and f_LO is read over eight fixed-seed mismatch samples, with 4 f_LO printed.
+     - ``lo_leakage`` at band 0 and every corner: at most -156.9 dBm (``ss_hot``), -165.4 dBm at 4 f_LO. The crossed-phase fault is left to ``image_rejection``, which catches it (-0.2 to +0.1 dB), because the leakage row cannot.
+   * - M4
+     - With the LO running the mixer is a conductance of about 2 mS, which no capacitance figure shows, and it costs the follower 0.6 to 0.8 dB.
+     - moderate
+     - The load row reads the pad gain into the running mixer against 0.5 pF.
+     - ``mixer_load`` at most 1 dB at every band and corner: 0.65 dB (``ff_cold`` band 3).
+   * - M5
+     - At each window start the paths' voltages differ, and the charge pushed back into ``rf_out`` can exceed the follower's tail current, so the follower and mixer compress near 140 mV.
+     - moderate
+     - Switches of 66 ohm in series with the follower's 33 ohm hold the current at each window's start near 1.8 mA at 250 mV, under the follower's 2.5 mA tail. The README states the swing beside the LNA's own ``rf_out`` at its input compression point.
+     - ``mixer_swing`` at least 250 mV at tt and ``ss_cold``: 343 mV (``ss_cold`` band 0), against 247 to 276 mV at ``rf_out`` for the LNA's own input compression point there.

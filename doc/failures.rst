@@ -220,3 +220,21 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - The clean-clone CI run with every leaf drawn took 2210 s against its 30 minutes (2026-12-25)
      - The trim transients started only at 896 s of the models run, behind 4664 core-seconds of ``resolve``, and the band line fault reran the model's 60 runs at every corner on two workers for 400 s.
      - The band line fault aims at a row of the model's centre at 830 MHz and 1.2 V alone (5 runs), which shares its runs with the locked row. The resolve transient runs with a truncation error tolerance of 12 instead of 7, a quarter faster, with steps within 0.2 mV of the default at ``ss_hot`` and ``ff_hot``. The clean-clone run of commit 1701c5a took 1790 s, with the trim transients starting at 802 s and the faults done in 80 s.
+   * - The first mixer paths of 14 um switches, c_bb of 5.8 pF and 35 pF of coupling had a time constant of 0.32 ns at ``ff_cold`` (scratch .ac of the schematic mixer from 33 ohm, lo0 held high, 2026-12-25)
+     - The fast corner lowers the switch's on-resistance and the bcs cap corner the capacitors together, and the path's time constant falls below the 0.4 ns that keeps the mixer's own HR3 at 8.3 dB at 640 MHz.
+     - Switches of 10 um (66 ohm at tt), c_bb of 6.9 pF and 42 pF of coupling. The same scratch .ac read 0.46 ns at ``ff_cold`` and 0.73 ns at ``ss_cold``, and the ``mixer_tau`` row holds the figure at every corner.
+   * - ``in`` of the drawn mixer showed 33 fF to vss in the extracted netlist with one 10 um TopMetal1 spine on each column of coupling units (``phoqlna_mixer`` extraction, 2026-12-25)
+     - Magic gives TopMetal1 left uncovered over a MIM plate a capacitance to the substrate, which the Metal5 plate below shields in silicon.
+     - The top plates are covered by two TopMetal2 fingers a column, as in the decoupler, and ``in`` then has no capacitance to vss. The c_bb nodes, drawn the old way, still carry 37 to 45 fF of it, 0.6% of c_bb.
+   * - Nominal image rejection of 60.5 dB at tt against 76.4 dB once mended (``image_rejection`` at tt without mismatch, 2026-12-25)
+     - gate0 carried 0.9 fF less wiring than the other three gate nets, because its bb stub had no neighbour on one side, so its switch turned on a little earlier.
+     - A grounded stub between each bb stub and the next gate. The four gate nets now extract at 35.71 to 35.76 fF and the lo nets at 25.95 to 25.99 fF.
+   * - A mixer transient of 300 ns took 21 to 31 s a run on the extracted mixer (``image_rejection`` at every corner, 2026-12-25)
+     - The extraction makes every finger a device of its own, and the gate drivers of four and two fingers gave 52 devices. The small parasitics of the extracted mixer also hold the step far under its limit at the default charge tolerance.
+     - Gate drivers of two and one fingers of the same widths (38 devices), 50 ns of settling instead of 100 ns (the 5 MHz amplitude agrees to six digits), and a charge tolerance of 1e-13 in the receiver's transients (a third shorter, gain moved by 0.01 dB). A run of the image rejection deck now takes 17 to 21 s.
+   * - S11 in the reference package read -6.81 dB at ``ss_hot`` band 0 with the rf_in bond at 0.6 nH and ``vss_in`` at 0.5 nH, the top of the range that the datasheet gave it (``signoff sim signoff/phoqlna.toml package_rf --corner ss_hot`` with the bonds set by ``--at``, 2026-12-25)
+     - The ``vss_in`` bond is in series with cp like the rf_in bond, and the package S11 row had moved only the rf_in bond. 0.3 nH on ``vss_in`` gives -8.11 dB and 0.4 nH -7.09 dB there.
+     - The ``vss_in`` range is narrowed to 0.2 to 0.25 nH, and the S11 row moves both bonds in series with cp to their ends together (0.4 with 0.2 nH, 0.6 with 0.25 nH): -8.64 dB at ``ss_hot`` band 0. The datasheet states the cp path's series inductance over which S11 holds.
+   * - The clean-clone CI run with the mixer took 2466 s against its 30 minutes (commit d972289, 2026-12-25)
+     - The receiver's rows add about 2,700 core-seconds after the trim transients (``mixer`` 1254, ``mixer_swing`` 576, ``mixer_leakage`` 581, ``mixer_chain`` 302), and the mixer's own configuration about 2,000 more in 80 transients of 15 to 25 s with its fault. The trim transients started 1019 s into the models run, behind 8,800 core-seconds of the locked rows ahead of them, and ran for about 870 s instead of 601 s beside the other runs.
+     - Not mended. Already in place: the drawn blocks' configurations run at a lower priority than the models run, p1db runs on the KLU solver (20% shorter), and the mixer transients settle for 50 ns instead of 100 ns. A charge tolerance of 1e-13 would take a quarter off ``resolve`` and ``p1db`` (steps 0.13 mV larger, compression point 0.007 dB apart at ``ss_hot`` and ``ss_cold``) but nothing off the trim transient, so the run would stay near 2350 s, and it was not taken.

@@ -2,17 +2,19 @@
 
 phoqlna is a hard-macro low-noise amplifier for a sub-GHz software-defined receiver on IHP SG13G2. It covers four bands (640, 710, 830 and 1070 MHz) with one off-chip 22 nH coil and rejects the third LO harmonic ahead of a hard-switching mixer. The input is a high-Q series resonance. A cap_cmim bank taps the 50 ohm source down to about 6 to 7 ohm in series, so the loop Q and the gate voltage gain are high and the response at 3 f0 falls far down the resonance. Two band bits and three fine bits switch the bank through sg13_lv NMOS switches. A cascode common-source stage with an rppd load and a source follower drive the mixer input (0.5 pF). An on-chip trim centres the resonance: a square-law envelope detector with two ping-pong sample capacitors, a StrongARM comparator and a SystemVerilog search over the eight fine codes.
 
+The receiver's passive mixer is drawn as a block of its own outside the macro's boundary: a 42 pF coupling capacitor, four NMOS switches driven by quarter-period LO phases, and a 6.9 pF integrating capacitor on each baseband node. spice/receiver.sp joins it to the macro at `rf_out`, and the macro's own rows stay specified into 0.5 pF.
+
 ## Block diagram
 
 ```
  50 ohm --- rf_in pad* ---+--- 22 nH coil (off chip) ---+--- lg pad*
  source                   |                              |
-                     cp bank*                       gate bank* --- dc block* --- common source + cascode* --- follower* --- rf_out
-                  (band lines)                (band lines, 7 fine elements)       |  rppd load*             |          (mixer, 0.5 pF)
-                     vss_in                       vss_rf                          |  sources on vss         |
-                                                      ^                         rppd gate feed*           detector* --- comparator*
-                                band[1:0] ---- bank_decode (kit cells)          from the bias mirror*     (a and b)       |
-                                fine_code[2:0] --+                                                                       v
+                     cp bank*                       gate bank* --- dc block* --- common source + cascode* --- follower* --- rf_out --- mixer* (outside the macro)
+                  (band lines)                (band lines, 7 fine elements)       |  rppd load*             |            42 pF coupling, mix_in at vss
+                     vss_in                       vss_rf                          |  sources on vss         |            4 switches, lo0 to lo3 (I+ Q+ I- Q-)
+                                                      ^                         rppd gate feed*           detector* ---  bb_ip bb_qp bb_in bb_qn, 6.9 pF each
+                                band[1:0] ---- bank_decode (kit cells)          from the bias mirror*     (a and b)      comparator*
+                                fine_code[2:0] --+                                                                       |
                                                  +------------------------------- trim_search (SystemVerilog) <-- cmp_out
                                 fine[2:0], clk, rst_n, trim_start -----------------^    trim_code[2:0], done
 
@@ -31,6 +33,7 @@ Every analog block is drawn, each by one KLayout script in layout/, and every be
 | StrongARM comparator | strongarm | layout/strongarm.py | phoqlna_strongarm | strongarm_offset |
 | bank decoder, pin buffers | kit standard cells | the kit's | phoqlna (models) | through the chain's rows |
 | trim search | trim_search (RTL) | routed by flow/run.sh | phoqlna (models) | logic, reset and flow rows |
+| passive mixer behind the macro | mixer | layout/mixer.py | phoqlna_mixer | image_rejection |
 
 ## Ports
 
@@ -50,7 +53,7 @@ Every analog block is drawn, each by one KLayout script in layout/, and every be
 
 ## Results
 
-The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/run` on a clean clone of commit 1701c5a, 2026-12-25, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). Every analog block (core, pads, bias, follower, decoupler, detector and comparator) is simulated as extracted by the sign-off, and the bank decoder and pin buffers from the kit's transistor netlists of its standard cells. The sign-off still labels these rows "on the schematic", because it counts the kit's standard cells as cells without a layout. The band is the worst one for each figure. The specification's gain, HR3, S11 and NF rows are read at bare pads with ideal grounds, and its stability rows in the reference package (see Package). AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner. That code is 4 at every band at tt, 2 at the slow corners (4 at band 0) and 5 or 6 at the fast ones.
+The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/run` on a clean clone of commit d972289, 2026-12-25, over the five corners of the locked limits (tt at 1.2 V and 27 C; ss at 1.08 V and ff at 1.32 V, each at -40 and 105 C). Every analog block (core, pads, bias, follower, decoupler, detector, comparator and the mixer behind the macro) is simulated as extracted by the sign-off, and the bank decoder and pin buffers from the kit's transistor netlists of its standard cells. The sign-off still labels these rows "on the schematic", because it counts the kit's standard cells as cells without a layout. The band is the worst one for each figure. The specification's gain, HR3, S11 and NF rows are read at bare pads with ideal grounds, and its stability rows in the reference package (see Package). AC figures are read at the fine code that the code search picks at 27 C and 1.2 V of each process corner. That code is 4 at every band at tt, 2 at the slow corners (4 at band 0) and 5 or 6 at the fast ones.
 
 | row | limit | tt | worst over the corners | netlist | status |
 |---|---|---|---|---|---|
@@ -77,7 +80,7 @@ The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/
 | iip3 (stretch) | at least -12 dBm | -23.4 dBm | | extracted chain | missed |
 | package_gain, returns at 0.2 and 0.5 nH | at least 10 dB | 14.6 to 20.8 dB | 13.6 dB (ff_hot, band 3, 0.2 nH) | extracted chain | met |
 | package_hr3, returns at 0.2 and 0.5 nH | at least 25 dB | 34.6 to 39.5 dB | 33.3 dB (ss_hot, band 3, 0.5 nH) | extracted chain | met |
-| package_s11, rf_in bond at 0.4 and 0.6 nH | at most -8 dB | -9.94 to -40.0 dB | -9.19 dB (ss_hot, band 0, 0.6 nH) | extracted chain | met |
+| package_s11, rf_in with vss_in bond at 0.4 with 0.2 nH and 0.6 with 0.25 nH | at most -8 dB | -9.91 to -39.2 dB | -8.64 dB (ss_hot, band 0, 0.6 with 0.25 nH) | extracted chain | met |
 | package_nf | at most 5.0 dB | 3.69 to 3.86 dB | 5.33 dB (ss_hot, band 1) | extracted chain | pending after three attempts (best 5.19 dB) |
 | package_centre, bonds and coil at both ends | at most 3% | 0.01 to 1.22% | 1.29% (ff_cold, band 0) | extracted chain | met |
 | model_centre_830, the band line fault's row | at most 3% | 0.36% | 0.99% (ss_cold) | model fitted to the extracted chain | met |
@@ -95,8 +98,23 @@ Each drawn block is judged alone by its own configuration in the same run, and e
 | phoqlna_decap | supply_resonance with the package's vdd and vss bonds | 1.15 to 1.79 GHz | 1.457 GHz | 1.390 GHz (ss_hot) |
 | phoqlna_detector | detector_step, 3% at 80 mV peak | at least 5 mV | 7.73 mV | 5.65 mV (ss_hot) |
 | phoqlna_strongarm | strongarm_offset, 3 sigma over 10 samples | within 4 mV | -1.81 to +2.71 mV | +3.28 mV (ff_hot) |
+| phoqlna_mixer | image_rejection at 1070 MHz + 5 MHz from 33 ohm, worst of 8 samples | at least 30 dB | 43.3 dB | 38.6 dB (ss_cold) |
 
-phoqlna_core caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`). The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending, and caught its three planted faults (gate feed short, band line 1 capacitor typed short, trim code left out of reset). `make rules` finds no wide-metal spacing violation on any drawn block, and the largest distance of an N+ area from a substrate tie is 12.9 um (core) and at most 10.5 um in the leaves. CI printed a wall time of 1790 s. Only SIGNOFF PASS from `signoff run` is signed off.
+The receiver's rows are the project's own, in the models configuration, on the extracted chain with the drawn mixer behind it. The LO phases are pulse sources with 30 ps edges through 100 ohm, and each baseband node carries 1 pF and 20 kohm. Every row but mixer_agreement is composed: the chain's .ac at the searched code gives the stage's output, and a transient of the drawn follower and mixer alone from the stage's Thevenin source gives the baseband by ngspice's Fourier analysis over 200 ns, one tone a run.
+
+| row | limit | tt | worst over the corners | status |
+|---|---|---|---|---|
+| mixer_gain, rf_in pad to the differential I output, f_LO + 5 MHz | at least 13 dB | 18.3 to 23.7 dB | 17.2 dB (ff_hot, band 3) | met |
+| mixer_hr3, the same against a tone at 3 f_LO + 5 MHz | at least 34 dB | 40.2 to 44.9 dB | 39.0 dB (ss_cold, band 3) | met |
+| mixer_load, pad gain into 0.5 pF less pad gain into the running mixer | at most 1 dB | 0.52 to 0.57 dB | 0.65 dB (ff_cold, band 3) | met |
+| mixer_tau, one path's time constant with the follower's output resistance | at least 0.4 ns | 0.62 ns | 0.47 ns (ff_cold) | met |
+| mixer_swing, rf_out amplitude at 1 dB of compression, tt and ss_cold | at least 250 mV | at least 428 mV (no 1 dB fall up to 430 mV) | 343 mV (ss_cold, band 0) | met |
+| lo_leakage at f_LO into the 50 ohm source, band 0, worst of 8 samples | at most -60 dBm | -158.7 dBm | -156.9 dBm (ss_hot); at 4 f_LO at most -165.4 dBm | met |
+| mixer_agreement, whole-chain transient against the composed bench, tt, band 1 | within 0.5 dB | -0.13 dB | | met |
+
+The LNA's own rf_out amplitude at its input 1 dB compression point is 309 to 347 mV at tt and 247 to 276 mV at ss_cold (p1db bench), so the follower and mixer compress above the LNA at both corners where the swing is judged. The swing at tt is a lower bound, because the gain falls by only 0.73 to 0.80 dB at the highest level run. `make mixer` ran the whole-chain transient at every band and corner (doc/mixer.rst, commit 49969e2, 2026-12-25): 17.12 to 23.4 dB, within 0.27 dB of the composed bench everywhere.
+
+phoqlna_core caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`), and phoqlna_mixer its crossed LO phases (lo1 and lo2 swapped at the buffers in schematic and layout alike), whose image rejection read -0.2 to +0.1 dB. The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending, and caught its three planted faults (gate feed short, band line 1 capacitor typed short, trim code left out of reset). `make rules` finds no wide-metal spacing violation on any drawn block, and the largest distance of an N+ area from a substrate tie is 12.9 um (core) and at most 10.5 um in the leaves and the mixer. CI printed a wall time of 2466 s, over its aim of 30 minutes (see the design failures). Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Package
 
@@ -122,7 +140,7 @@ Two commands cover normal work:
 | `make sim` | the whole macro trims itself at 830 MHz and then amplifies, at the typical corner |
 | `make test` | builds everything from source, runs the unit and logic tests, then `signoff run` on each configuration in signoff/ |
 
-`make corners` runs the sign-off at every corner. `make layout` draws every block into build/layout (the core and the six leaves), `make lvs` and `make pex` run the core's match and its extraction, `make rules` measures LU.b and the wide-metal spacing on every drawn block with tools/layout_rules.py, and `make picture` redraws the layout pictures in doc/. `make model` runs the real-number model bench at tt for every band and supply, and `make flow` takes the trim logic through the kit's stock OpenROAD flow into build/flow. Outside CI, `make mc` (30 mismatch samples of resolve, tune and rf at tt), `make crossings` (the corner crossings) and `make package` (the pin inductance sweep) write doc/mismatch.rst, doc/crossings.rst and doc/package.rst, and `make plots` writes the datasheet's plots from the last sign-off run.
+`make corners` runs the sign-off at every corner. `make layout` draws every block into build/layout (the core, the six leaves and the mixer), `make lvs` and `make pex` run the core's match and its extraction, `make rules` measures LU.b and the wide-metal spacing on every drawn block with tools/layout_rules.py, and `make picture` redraws the layout pictures in doc/. `make model` runs the real-number model bench at tt for every band and supply, and `make flow` takes the trim logic through the kit's stock OpenROAD flow into build/flow. Outside CI, `make mc` (30 mismatch samples of resolve, tune and rf at tt), `make crossings` (the corner crossings) and `make package` (the pin inductance sweep) write doc/mismatch.rst, doc/crossings.rst and doc/package.rst, `make mixer` (the whole-chain transient with the mixer at every band and corner) writes doc/mixer.rst, and `make plots` writes the datasheet's plots from the last sign-off run.
 
 ## Tools
 
@@ -132,14 +150,14 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | folder | contents |
 |---|---|
-| cells | xschem leaf cells and their symbols (library.sch places each once so that one netlist holds them all; detector.sch and strongarm.sch are typed out by cells/gen), the core's SPICE schematic core.spice, typed out by cells/gen/core.py from the size table cells/gen/core_table.py, and rf_pad_extracted.spice, the pad's own extracted netlist, because Magic extracts no ESD device |
+| cells | xschem leaf cells and their symbols (library.sch places each once so that one netlist holds them all; detector.sch, strongarm.sch and mixer.sch are typed out by cells/gen), the core's SPICE schematic core.spice, typed out by cells/gen/core.py from the size table cells/gen/core_table.py, and rf_pad_extracted.spice, the pad's own extracted netlist, because Magic extracts no ESD device |
 | layout | one KLayout script for each drawn block (core.py draws the core from the same size table), place.py with the helpers that place the kit's PCells, draw via stacks and label ports, the make rules and the script of the pictures |
-| spice | hand-written SPICE above the leaves: receive chain, macro, trim logic bridge |
+| spice | hand-written SPICE above the leaves: receive chain, macro, trim logic bridge, and the receiver that joins the macro and the mixer |
 | rtl | trim search, bank decoder and the logic flow's wrapper in SystemVerilog; rtl/model holds the real-number model |
 | flow | the OpenROAD flow script of the trim logic, its configuration and constraints |
 | benches | ngspice benches, one for each figure, the command benches' drivers (trim, resolve, model, logic, flow, package) and the model's fitting code |
 | tools | the Rollett K and delta tool, and the own measure of LU.b and the wide-metal spacing |
 | scripts | decoder synthesis, the sign-off of every configuration at once, and the datasheet's plot script |
 | tests | unit tests of the tool, Icarus tests of the logic, planted faults |
-| signoff | the sign-off configurations (phoqlna, kind models, for the whole chain, and one of kind analog for each drawn block: phoqlna_core and the six leaves), the locked limits and the pending list |
-| doc | datasheet and its plots, design review, design failures, input network, crossings, mismatch and package tables, the core's picture |
+| signoff | the sign-off configurations (phoqlna, kind models, for the whole chain, and one of kind analog for each drawn block: phoqlna_core, the six leaves and phoqlna_mixer), the locked limits and the pending list |
+| doc | datasheet and its plots, design review, design failures and the records of the fine span's three attempts (doc/attempts), input network, crossings, mismatch, package and whole-chain mixer tables, the pictures of every layout |

@@ -337,7 +337,7 @@ Unmet rows
      - the high gate voltage gain of the series resonance compresses the stage early
    * - CI wall time (the project's aim)
      - at most 30 minutes on 8 cores
-     - 2466 s
+     - 2015 to 2466 s in two clean-clone runs
      - The mixer's own configuration and the receiver's rows add about 4,700 core-seconds to a run that took 1459 to 1790 s before. The design failures give the breakdown.
 
 The stretch noise figure at tt (at most 3.5 dB) is met, at 3.16 to 3.35 dB.

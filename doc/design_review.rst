@@ -262,7 +262,7 @@ The landed design with every leaf drawn was read block by block and its CI rerun
      - A whole-chain transient with the LO running needs steps near 20 ps and takes minutes, so twenty of them do not fit CI.
      - serious
      - One whole-chain transient (tt, band 1) against the composed bench, and the other rows on the composed bench: the chain's .ac at the searched code, then the drawn follower and mixer from the stage's Thevenin source. ``make mixer`` runs the whole-chain transient at every band and corner.
-     - ``mixer_agreement`` within 0.5 dB: -0.13 dB. doc/mixer.rst from ``make mixer``: within 0.27 dB at every band and corner. The receiver's new rows still add about 2,700 core-seconds, and CI printed 2466 s against its aim of 30 minutes.
+     - ``mixer_agreement`` within 0.5 dB: -0.13 dB. doc/mixer.rst from ``make mixer``: within 0.27 dB at every band and corner. The receiver's new rows still add about 2,700 core-seconds, and CI printed 2015 to 2466 s against its aim of 30 minutes.
    * - M3
      - Matched paths kick only at 4 f_LO, and the third-order product of the two tones lands on f_LO, so a leakage row read with the tones on passes for any mixer.
      - moderate

@@ -235,6 +235,6 @@ Each failure met while the macro was designed, with its cause and the fix. Runs 
    * - S11 in the reference package read -6.81 dB at ``ss_hot`` band 0 with the rf_in bond at 0.6 nH and ``vss_in`` at 0.5 nH, the top of the range that the datasheet gave it (``signoff sim signoff/phoqlna.toml package_rf --corner ss_hot`` with the bonds set by ``--at``, 2026-12-25)
      - The ``vss_in`` bond is in series with cp like the rf_in bond, and the package S11 row had moved only the rf_in bond. 0.3 nH on ``vss_in`` gives -8.11 dB and 0.4 nH -7.09 dB there.
      - The ``vss_in`` range is narrowed to 0.2 to 0.25 nH, and the S11 row moves both bonds in series with cp to their ends together (0.4 with 0.2 nH, 0.6 with 0.25 nH): -8.64 dB at ``ss_hot`` band 0. The datasheet states the cp path's series inductance over which S11 holds.
-   * - The clean-clone CI run with the mixer took 2466 s against its 30 minutes (commit d972289, 2026-12-25)
+   * - The clean-clone CI runs with the mixer took 2466 s (commit d972289) and 2015 s (commit 6c1821e, docs only since, same figures) against their 30 minutes (2026-12-25)
      - The receiver's rows add about 2,700 core-seconds after the trim transients (``mixer`` 1254, ``mixer_swing`` 576, ``mixer_leakage`` 581, ``mixer_chain`` 302), and the mixer's own configuration about 2,000 more in 80 transients of 15 to 25 s with its fault. The trim transients started 1019 s into the models run, behind 8,800 core-seconds of the locked rows ahead of them, and ran for about 870 s instead of 601 s beside the other runs.
      - Not mended. Already in place: the drawn blocks' configurations run at a lower priority than the models run, p1db runs on the KLU solver (20% shorter), and the mixer transients settle for 50 ns instead of 100 ns. A charge tolerance of 1e-13 would take a quarter off ``resolve`` and ``p1db`` (steps 0.13 mV larger, compression point 0.007 dB apart at ``ss_hot`` and ``ss_cold``) but nothing off the trim transient, so the run would stay near 2350 s, and it was not taken.

@@ -114,7 +114,7 @@ The receiver's rows are the project's own, in the models configuration, on the e
 
 The LNA's own rf_out amplitude at its input 1 dB compression point is 309 to 347 mV at tt and 247 to 276 mV at ss_cold (p1db bench), so the follower and mixer compress above the LNA at both corners where the swing is judged. The swing at tt is a lower bound, because the gain falls by only 0.73 to 0.80 dB at the highest level run. `make mixer` ran the whole-chain transient at every band and corner (doc/mixer.rst, commit 49969e2, 2026-12-25): 17.12 to 23.4 dB, within 0.27 dB of the composed bench everywhere.
 
-phoqlna_core caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`), and phoqlna_mixer its crossed LO phases (lo1 and lo2 swapped at the buffers in schematic and layout alike), whose image rejection read -0.2 to +0.1 dB. The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending, and caught its three planted faults (gate feed short, band line 1 capacitor typed short, trim code left out of reset). `make rules` finds no wide-metal spacing violation on any drawn block, and the largest distance of an N+ area from a substrate tie is 12.9 um (core) and at most 10.5 um in the leaves and the mixer. CI printed a wall time of 2466 s, over its aim of 30 minutes (see the design failures). Only SIGNOFF PASS from `signoff run` is signed off.
+phoqlna_core caught both of its layout faults (a fine bus short of its switch, and the cp bank's switches typed onto `vss_rf`), and phoqlna_mixer its crossed LO phases (lo1 and lo2 swapped at the buffers in schematic and layout alike), whose image rejection read -0.2 to +0.1 dB. The models configuration ended SIGNOFF OPEN, because fine_span and package_nf stand on signoff/pending, and caught its three planted faults (gate feed short, band line 1 capacitor typed short, trim code left out of reset). `make rules` finds no wide-metal spacing violation on any drawn block, and the largest distance of an N+ area from a substrate tie is 12.9 um (core) and at most 10.5 um in the leaves and the mixer. CI printed a wall time of 2466 s, and 2015 s in a second clean-clone run of commit 6c1821e with the same figures (docs only since), both over the aim of 30 minutes (see the design failures). Only SIGNOFF PASS from `signoff run` is signed off.
 
 ## Package
 

@@ -278,3 +278,8 @@ The landed design with every leaf drawn was read block by block and its CI rerun
      - moderate
      - Switches of 66 ohm in series with the follower's 33 ohm hold the current at each window's start near 1.8 mA at 250 mV, under the follower's 2.5 mA tail. The README states the swing beside the LNA's own ``rf_out`` at its input compression point.
      - ``mixer_swing`` at least 250 mV at tt and ``ss_cold``: 343 mV (``ss_cold`` band 0), against 247 to 276 mV at ``rf_out`` for the LNA's own input compression point there.
+   * - N1
+     - The results named neither the gain whose peak the centre rows read nor the fine step's base, and core.spice's use was unstated.
+     - moderate
+     - Rows name the source gain and the band target; core.spice's use is stated.
+     - Documents only.

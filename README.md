@@ -66,14 +66,14 @@ The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/
 | abs(delta), reference package, to 20 GHz | below 1 | at most 0.871 | 0.883 (ss_hot, band 2) | extracted chain | met |
 | receive power | at most 12 mW at tt | 7.49 mW | | extracted chain | met |
 | saturation headroom | at least 0 mV | 267 mV | 166 mV (ff_hot) | extracted chain | met |
-| fine span | at least 14% | 12.5% | 11.7% (ff_hot, band 0) | extracted chain | pending, out of reach |
-| fine step | at most 2% | 1.80 to 1.86% | 1.97% (ss_cold, band 0) | extracted chain | met |
+| fine span, share of the band target | at least 14% | 12.5% | 11.7% (ff_hot, band 0) | extracted chain | pending, out of reach |
+| fine step, share of the band target | at most 2% | 1.80 to 1.86% | 1.97% (ss_cold, band 0) | extracted chain | met |
 | trim tone backoff | at least 6 dB | 11.0 to 11.6 dB | 8.0 dB (ss_cold, band 1) | extracted chain | met |
 | resolve, 8 samples | 0 wrong decisions | 0 | 0 in all 40 samples; least 3% step 5.4 mV (ss_hot) and greatest droop over 1.4 us 0.38 mV (ff_hot) | extracted chain | met |
-| centre after the on-chip trim, 830 MHz | at most 3% | 0.31% (code 4) | 2.03% (ff_cold, code 5) | extracted chain | met |
-| centre at the reset code (stretch) | none | 0.31% | 3.71% (ff_cold) | extracted chain | printed |
+| centre after the on-chip trim (peak of the gain from the 50 ohm source), 830 MHz | at most 3% | 0.31% (code 4) | 2.03% (ff_cold, code 5) | extracted chain | met |
+| centre at the reset code (peak of the gain from the 50 ohm source), stretch | none | 0.31% | 3.71% (ff_cold) | extracted chain | printed |
 | receive gain after trim | at least 10 dB at tt | 15.9 dB | | extracted chain | met |
-| model centre after trim | at most 3% | 0.09 to 0.95% | 1.37% (ss_hot, band 3, 1.08 V) | model fitted to the extracted chain | met |
+| model centre after trim (peak of the gain from the 50 ohm source) | at most 3% | 0.09 to 0.95% | 1.37% (ss_hot, band 3, 1.08 V) | model fitted to the extracted chain | met |
 | model gain against the chain | at most 1 dB | 0.04 to 0.09 dB | 0.12 dB (ss_hot, band 0, 1.08 V) | model against the extracted chain | met |
 | logic bench, reset test | 0 failures, 0 unknown outputs | 0, 0 | | RTL | met |
 | trim logic flow | 0 violations, slack at least 0 | 0 violations; setup 10.7 / 11.5 ns, hold 0.195 / 0.117 ns (slow / fast) | | routed trim logic | met |
@@ -82,8 +82,8 @@ The figures below come from `signoff run signoff/phoqlna.toml -j 8` inside `.ci/
 | package_hr3, returns at 0.2 and 0.5 nH | at least 25 dB | 34.6 to 39.5 dB | 33.3 dB (ss_hot, band 3, 0.5 nH) | extracted chain | met |
 | package_s11, rf_in with vss_in bond at 0.4 with 0.2 nH and 0.6 with 0.25 nH | at most -8 dB | -9.91 to -39.2 dB | -8.64 dB (ss_hot, band 0, 0.6 with 0.25 nH) | extracted chain | met |
 | package_nf | at most 5.0 dB | 3.69 to 3.86 dB | 5.33 dB (ss_hot, band 1) | extracted chain | pending after three attempts (best 5.19 dB) |
-| package_centre, bonds and coil at both ends | at most 3% | 0.01 to 1.22% | 1.29% (ff_cold, band 0) | extracted chain | met |
-| model_centre_830, the band line fault's row | at most 3% | 0.36% | 0.99% (ss_cold) | model fitted to the extracted chain | met |
+| package_centre (peak of the gain from the 50 ohm source), bonds and coil at both ends | at most 3% | 0.01 to 1.22% | 1.29% (ff_cold, band 0) | extracted chain | met |
+| model_centre_830 (peak of the gain from the 50 ohm source), the band line fault's row | at most 3% | 0.36% | 0.99% (ss_cold) | model fitted to the extracted chain | met |
 
 The drawn follower loses 0.3 to 0.4 dB more than the estimated one, so the gain is lower than at the last commit with schematic leaves. At the worst corner the noise figure is 0.28 dB inside its limit and S11 0.82 dB inside its limit, against margins of 0.3 dB and 1 dB aimed for, so both fall short of those aims. The trim at the fast corners stores code 5 where the .ac search finds 6, because its transient steps at a 24th of a period pull the loop low, and the centre error there is 1.95 to 2.03%.
 
@@ -150,7 +150,7 @@ The project needs `signoff`, the sign-off command installed on the machine. Its 
 
 | folder | contents |
 |---|---|
-| cells | xschem leaf cells and their symbols (library.sch places each once so that one netlist holds them all; detector.sch, strongarm.sch and mixer.sch are typed out by cells/gen), the core's SPICE schematic core.spice, typed out by cells/gen/core.py from the size table cells/gen/core_table.py, and rf_pad_extracted.spice, the pad's own extracted netlist, because Magic extracts no ESD device |
+| cells | xschem leaf cells and their symbols (library.sch places each once so that one netlist holds them all; detector.sch, strongarm.sch and mixer.sch are typed out by cells/gen), the core's SPICE schematic core.spice, typed out by cells/gen/core.py from the size table cells/gen/core_table.py, and rf_pad_extracted.spice, the pad's own extracted netlist, because Magic extracts no ESD device. core.spice is the core's netlist for LVS and carries no junction areas or wiring; band 0 reaches its target only with the drawn core's capacitance, so the core is simulated as extracted, as every figure here is. |
 | layout | one KLayout script for each drawn block (core.py draws the core from the same size table), place.py with the helpers that place the kit's PCells, draw via stacks and label ports, the make rules and the script of the pictures |
 | spice | hand-written SPICE above the leaves: receive chain, macro, trim logic bridge, and the receiver that joins the macro and the mixer |
 | rtl | trim search, bank decoder and the logic flow's wrapper in SystemVerilog; rtl/model holds the real-number model |
